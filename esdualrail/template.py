@@ -1,0 +1,88 @@
+# Cell template
+
+# Site and rows
+SITE_NAME = "DualRailSite"
+SITE_WIDTH = 0.48
+CELL_HEIGHT = 7.56
+HALF_HEIGHT = 3.78
+
+# Supply rails on Metal1, centred on these heights
+RAIL_WIDTH = 0.44
+RAILS = (("VSS", 0.0), ("VDD", 3.78), ("VSS", 7.56))
+
+# NWell band, wider than the cell on both sides so that rows merge
+NWELL_BOTTOM = 1.75
+NWELL_TOP = 5.81
+NWELL_OVERHANG = 0.24
+
+# pSD bands, drawn past both side edges as the kit's cells do
+PSD_OVERHANG = 0.07
+PSD_PMOS_BANDS = ((1.76, 3.60), (3.96, 5.80))
+PSD_TAP_BANDS = ((-0.18, 0.18), (7.38, 7.74))
+
+# Tap strips under the rails (Activ)
+PTAP_STRIPS = ((-0.15, 0.15), (7.41, 7.71))
+NTAP_STRIP = (3.63, 3.93)
+
+# Routing tracks
+M1_TRACK_PITCH = 0.42
+M2_TRACK_OFFSET = 0.24
+M2_TRACK_PITCH = 0.48
+
+# Precharge PMOS bands (Activ), kept 2.44 um apart
+PRECHARGE_TRUE = (2.06, 2.56)
+PRECHARGE_FALSE = (5.00, 5.50)
+
+# Guard ring limits
+RING_WIDTH = 0.30
+RING_TOP_MAX = 1.51
+RING_CONTACT_PITCH_MAX = 1.0
+FINGER_MAX_IN_RING = 0.40
+DYNAMIC_SPACING_MIN = 2.0
+
+# Keep-out from the side edges, so that any kit cell may abut
+SIDE_ACTIV_INSET = 0.24
+SIDE_SHAPE_INSET = 0.105
+
+
+def mirror_y(y):
+    return CELL_HEIGHT - y
+
+
+def m1_tracks(upto=CELL_HEIGHT):
+    count = int(round(upto / M1_TRACK_PITCH))
+    return [round(k * M1_TRACK_PITCH, 3) for k in range(count + 1)]
+
+
+def m2_tracks(width):
+    tracks = []
+    x = M2_TRACK_OFFSET
+    while x < width:
+        tracks.append(round(x, 3))
+        x += M2_TRACK_PITCH
+    return tracks
+
+
+def check_width(width):
+    sites = width / SITE_WIDTH
+    if abs(sites - round(sites)) > 1e-6 or round(sites) < 1:
+        raise ValueError(f"cell width {width} um is not a whole number of {SITE_WIDTH} um sites")
+    return int(round(sites))
+
+
+def site_lef():
+    return "\n".join([
+        "# Written by esdualrail.layout from esdualrail/template.py; do not edit.",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"SITE {SITE_NAME}",
+        "  CLASS CORE ;",
+        "  SYMMETRY X Y ;",
+        f"  SIZE {SITE_WIDTH:.2f} BY {CELL_HEIGHT:.2f} ;",
+        f"END {SITE_NAME}",
+        "",
+        "END LIBRARY",
+        "",
+    ])
