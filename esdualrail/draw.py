@@ -1,5 +1,6 @@
 # Layout drawing primitives
 
+import math
 from dataclasses import dataclass, field
 
 from esdualrail import template
@@ -14,6 +15,10 @@ TAP_CONTACT = {"p": "psc", "n": "nsc"}
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
+
+
+def snap_up(value):
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
 
 
 @dataclass(frozen=True)
@@ -136,41 +141,51 @@ class Shapes:
             return outer + self.cut + self.cut_to_gate
         return self.d.rule("Act_c") if end else self.poly_space
 
-    def strip(self, kind, x0, y0, y1, items, contacts=None, endcap_low=None, endcap_high=None):
-        """Draw a diffusion strip of alternating source/drain pieces and gates.
-
-        items is a list of ("sd", net, contacted) and ("g", net) in order of x.
-        Returns the x ranges of every piece and the contact centres by net."""
-        d = self.d
-        pieces = []
+    def pieces(self, x0, items, mid_width=None):
+        """Place the source/drain pieces and gates of a strip along x."""
+        placed = []
         x = x0
         for index, item in enumerate(items):
             if item[0] == "sd":
                 end = index in (0, len(items) - 1)
                 width = self.sd_width(item[2], end)
+                if mid_width is not None and not end and not item[2]:
+                    width = max(width, mid_width)
             else:
                 width = self.gate_length
-            pieces.append((item, x, x + width))
+            centre = None
+            if item[0] == "sd" and item[2]:
+                if index == 0:
+                    centre = x + self.activ_enclosure + self.cut / 2
+                elif index == len(items) - 1:
+                    centre = x + width - self.activ_enclosure - self.cut / 2
+                else:
+                    centre = x + width / 2
+            placed.append((item, x, x + width, centre))
             x += width
-        d.rect(DIFFUSION[kind], x0, y0, x, y1)
+        return placed
+
+    def strip(self, kind, x0, y0, y1, items, contacts=None, endcap_low=None,
+              endcap_high=None, mid_width=None):
+        """Draw a diffusion strip of alternating source/drain pieces and gates.
+
+        items is a list of ("sd", net, contacted) and ("g", net) in order of x.
+        Returns the x ranges of every piece and the contact centres."""
+        d = self.d
+        placed = self.pieces(x0, items, mid_width)
+        x1 = placed[-1][2]
+        d.rect(DIFFUSION[kind], x0, y0, x1, y1)
 
         low = y0 - (self.endcap if endcap_low is None else endcap_low)
         high = y1 + (self.endcap if endcap_high is None else endcap_high)
-        found = {"gates": [], "sd": [], "x1": x}
-        for index, (item, a, b) in enumerate(pieces):
+        found = {"gates": [], "sd": [], "x1": x1}
+        for item, a, b, cx in placed:
             if item[0] == "g":
                 d.rect("poly", a, low, b, high)
                 found["gates"].append((item[1], a, b))
                 continue
             centres = []
-            if item[2]:
-                end_left = index == 0
-                if end_left:
-                    cx = a + self.activ_enclosure + self.cut / 2
-                elif index == len(items) - 1:
-                    cx = b - self.activ_enclosure - self.cut / 2
-                else:
-                    cx = (a + b) / 2
+            if cx is not None:
                 for cy in contacts or self.cut_rows(y0, y1):
                     self.cut_at(DIFF_CONTACT[kind], cx, cy)
                     centres.append((cx, cy))
@@ -200,6 +215,7 @@ class Shapes:
         self.d.rect("metal2", x0, y0, x1, y1)
 
     def via1(self, cx, cy, vertical=True):
+        """Via with its landings; Metal2 always runs along y, Metal1 as asked."""
         # Magic grows the cut 5 nm inside the painted via area
         half = self.via / 2 + 0.005
         self.d.rect("via1", cx - half, cy - half, cx + half, cy + half)
@@ -207,7 +223,6 @@ class Shapes:
         end = self.via / 2 + self.via_end
         if vertical:
             self.m1(cx - side, cy - end, cx + side, cy + end)
-            self.m2(cx - side, cy - end, cx + side, cy + end)
         else:
             self.m1(cx - end, cy - side, cx + end, cy + side)
-            self.m2(cx - end, cy - side, cx + end, cy + side)
+        self.m2(cx - side, cy - end, cx + side, cy + end)

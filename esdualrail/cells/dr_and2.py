@@ -3,7 +3,7 @@
 from esdualrail.cells import Device, Stack
 
 NAME = "dr_and2"
-SITES = 11
+SITES = 12
 PORTS = ("PC", "A_T", "A_F", "B_T", "B_F", "X_T", "X_F", "VDD", "VSS")
 DIRECTIONS = {
     "PC": "input", "A_T": "input", "A_F": "input", "B_T": "input", "B_F": "input",
@@ -16,11 +16,11 @@ STACKS = (
     Stack("tree_t", "n", "DYN_T", "FOOT", (Device("A_T", 0.40), Device("B_T", 0.40)), ("MID_T",)),
     Stack("tree_fa", "n", "DYN_F", "FOOT", (Device("A_F", 0.40),)),
     Stack("tree_fb", "n", "DYN_F", "FOOT", (Device("B_F", 0.40),)),
-    Stack("foot", "n", "FOOT", "VSS", (Device("PC", 0.90),)),
+    Stack("foot", "n", "FOOT", "VSS", (Device("PC", 0.70),)),
     Stack("pre_t", "p", "DYN_T", "VDD", (Device("PC", 0.50),)),
     Stack("pre_f", "p", "DYN_F", "VDD", (Device("PC", 0.50),)),
-    Stack("out_tn", "n", "X_T", "VSS", (Device("DYN_T", 0.74),)),
+    Stack("out_tn", "n", "X_T", "VSS", (Device("DYN_T", 0.70),)),
     Stack("out_tp", "p", "X_T", "VDD", (Device("DYN_T", 1.12),)),
-    Stack("out_fn", "n", "X_F", "VSS", (Device("DYN_F", 0.74),)),
+    Stack("out_fn", "n", "X_F", "VSS", (Device("DYN_F", 0.70),)),
     Stack("out_fp", "p", "X_F", "VDD", (Device("DYN_F", 1.12),)),
 )
