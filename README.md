@@ -1,0 +1,43 @@
+# esdualrail
+
+esdualrail is a dual-rail domino (DCVSL) cell library for the IHP SG13G2 process, built for detector read-out data paths that must flag an upset instead of passing it on. Every signal travels on a true and a false rail, every cell evaluates once per precharge cycle, and a single-node upset can only produce the spacer (0,0) or the illegal code (1,1), which the checker cell flags. The circuits follow the footed DCVSL of the thesis Evaluation of Error-Detectable Dual-Rail Domino Circuits (section 1.3).
+
+Cells are double-height row cells, 7.56 um tall on their own 0.48 um site (DualRailSite), with VSS on both outer Metal1 rails and VDD in the middle, so that they abut the kit's sg13g2_stdcell rows. Each dynamic node's n+ diffusion sits inside its own ptap guard ring, and the true and false nodes of a pair are drawn at least 2.0 um apart.
+
+## Cells in this release
+
+| Cell | Function | Sites |
+|---|---|---|
+| dr_and2 | X = A & B, one footed DCVSL stage, PC is the precharge clock | 12 |
+| dr_tap | guard-ringed substrate and well tap | 3 |
+
+The other cells of the plan, the Liberty and Verilog views, the benches and the demonstrator block are listed in signoff/pending until they are built.
+
+## Building
+
+On a fresh machine, from the repository root:
+
+```
+make        # the library: rule table, layouts, GDS, LEF and schematics under build/
+make test   # the build, the pytest tests, then signoff run
+```
+
+`make` writes only under build/. The committed views (netlists/ and lef/) are copied from build/ with `make views`, which you run before a commit. CI never runs it, so a view that was not refreshed fails signoff's rebuilt check.
+
+| Target | Writes |
+|---|---|
+| rules | build/rules.json, the kit's rule values and layer map |
+| layout | build/magic/NAME.tcl and .mag, build/gds/NAME.gds, build/lef/NAME.lef and the site LEF |
+| netlists | build/netlists/NAME.spice, the schematic written from the cell file |
+
+## Tools
+
+The build needs Python 3.11 with venv, Magic 8.3, KLayout with its Python module, netgen, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `make` installs numpy, scipy and pytest into .venv from requirements.txt. `.ci/run` installs make and python3-venv when they are missing and calls `make test`.
+
+Sign-off is the machine's `signoff` command, configured in signoff/esdualrail.toml. The specification's limits are the locked copy signoff/esdualrail.limits.toml, which is never edited. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and CI accepts it while the library is under construction. Test cases that fail are listed in tests/misses.txt.
+
+## Layout sources
+
+Each cell has a cell file (esdualrail/cells/NAME.py) with its ports, function and ordered stacks, and a layout source (esdualrail/layouts/NAME.py). The netlist writer reads only the cell file. The layout source places and wires the devices with its own geometry, drawn from the kit's rule values and the template in esdualrail/template.py, and the Tcl writer turns it into a Magic script that Magic runs in batch. A wiring fault in the layout source therefore shows in LVS.
+
+The design review of the plan and its follow-up are kept in doc/design_review.rst.
