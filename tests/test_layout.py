@@ -67,3 +67,71 @@ def test_magic_error_fails(tmp_path):
 def test_missing_rule_table_fails(tmp_path, capsys):
     assert layout.main(["--rules", str(tmp_path / "none.json"), "--out", str(tmp_path), "dr_tap"]) == 1
     assert "error" in capsys.readouterr().err
+
+
+# pin access on the track grid
+LANDINGS = ((0.105, 0.145), (0.145, 0.105))
+
+
+def touches(a, b, gap=0.0):
+    return a.x0 - gap <= b.x1 and b.x0 - gap <= a.x1 and a.y0 - gap <= b.y1 and b.y0 - gap <= a.y1
+
+
+def nets(drawing):
+    """Group Metal1, Metal2 and Via1 shapes into connected pieces."""
+    shapes = [(layer, rect) for layer, rect in drawing.paints if layer in ("metal1", "metal2", "via1")]
+    parent = list(range(len(shapes)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for i, (la, ra) in enumerate(shapes):
+        for j in range(i):
+            lb, rb = shapes[j]
+            linked = la == lb or "via1" in (la, lb)
+            if linked and touches(ra, rb):
+                parent[find(i)] = find(j)
+    return shapes, [find(i) for i in range(len(shapes))]
+
+
+def free_crossings(drawing, label, shapes, owner, space):
+    own = {owner[i] for i, (layer, rect) in enumerate(shapes) if layer == "metal1" and touches(rect, label.rect)}
+    found = []
+    for x in template.m2_tracks(drawing.width):
+        for y in template.m1_tracks():
+            for hx, hy in LANDINGS:
+                land = type(label.rect)(x - hx, y - hy, x + hx, y + hy)
+                inside = (label.rect.x0 <= land.x0 + 1e-9 and land.x1 <= label.rect.x1 + 1e-9
+                          and label.rect.y0 <= land.y0 + 1e-9 and land.y1 <= label.rect.y1 + 1e-9)
+                blocked = any(owner[i] not in own and layer in ("metal1", "metal2")
+                              and touches(rect, land, space[layer] - 1e-9)
+                              for i, (layer, rect) in enumerate(shapes))
+                if inside and not blocked:
+                    found.append((x, y))
+                    break
+    return found
+
+
+def test_every_signal_pin_has_two_free_crossings(rule_table):
+    space = {"metal1": rule_table["rules"]["M1_b"], "metal2": rule_table["rules"]["Mn_b"]}
+    for name in cells.CELLS:
+        drawing = layout.drawing(name, rule_table)
+        shapes, owner = nets(drawing)
+        for label in drawing.labels:
+            if label.port and label.use == "signal":
+                found = free_crossings(drawing, label, shapes, owner, space)
+                print(f"{name} {label.text}: {len(found)} free crossings")
+                assert len(found) >= 2, f"{name} {label.text} has {found}"
+
+
+def test_a_blocked_pin_is_found(rule_table):
+    space = {"metal1": rule_table["rules"]["M1_b"], "metal2": rule_table["rules"]["Mn_b"]}
+    drawing = layout.drawing("dr_and2", rule_table)
+    pin = [label for label in drawing.labels if label.text == "PC"][0]
+    stranger = type(pin.rect)(pin.rect.x0, pin.rect.y1 + 0.05, pin.rect.x1, pin.rect.y1 + 0.25)
+    drawing.paints.append(("metal1", stranger))
+    shapes, owner = nets(drawing)
+    assert free_crossings(drawing, pin, shapes, owner, space) == []

@@ -194,13 +194,16 @@ class Plan:
         return {first: c0, second: c1}, exits
 
     # input pin above the ring, on the gate's jumper
-    def input_pin(self, net, cx, gate_cy):
+    def input_pin(self, net, cx, gate_cy, side):
+        """Pin bar reaching the nearest Metal2 track on the side away from the tree,
+        whose own jumpers would block a track on the other side."""
         s = self.s
         self.jumper(cx, gate_cy, self.pin_cy)
         s.via1(cx, self.pin_cy)
-        track = min(template.m2_tracks(self.d.width), key=lambda t: abs(t - cx))
-        x0 = min(cx, track) - self.via_side
-        x1 = max(cx, track) + self.via_side
+        tracks = template.m2_tracks(self.d.width)
+        track = max(t for t in tracks if t <= cx) if side == "left" else min(t for t in tracks if t >= cx)
+        x0 = min(cx - self.via_side, track - self.via_end)
+        x1 = max(cx + self.via_side, track + self.via_end)
         y0 = self.pin_tracks[0] - self.via_side
         y1 = self.pin_tracks[1] + self.via_side
         s.m1(x0, y0, x1, y1)
@@ -244,8 +247,8 @@ class Plan:
             self.guard_ring(*p["ring"])
             gates, exits = self.tree(p["strip_x0"], items, mid_width, p["c0"], p["c1"])
             (first, c0), (second, c1) = gates.items()
-            self.input_pin(first, c0, self.gate_cy)
-            self.input_pin(second, c1, self.low_gate_cy)
+            self.input_pin(first, c0, self.gate_cy, "left")
+            self.input_pin(second, c1, self.low_gate_cy, "right")
 
             # precharge PMOS in the right column
             pre_y0, pre_y1 = template.PRECHARGE_TRUE

@@ -1,0 +1,20 @@
+dr_and2 retention with PC held high
+* Precharge for 2 ns, then hold evaluation for 400 us with every input at the
+* spacer. A_T rises alone, so the true node shares its charge with MID_T.
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VPC PC 0 PWL(0 0 2n 0 2.05n {vdd})
+VAT A_T 0 PWL(0 0 2.1n 0 2.15n {vdd})
+VAF A_F 0 0
+VBT B_T 0 0
+VBF B_F 0 0
+X1 PC A_T A_F B_T B_F X_T X_F VDD VSS dr_and2
+CLT X_T 0 5f
+CLF X_F 0 5f
+.tran 20n 400u
+.meas tran x_t_max MAX v(X_T) FROM=3n TO=400u
+.meas tran x_f_max MAX v(X_F) FROM=3n TO=400u
+.meas tran dyn_t_end_v FIND v(x1.DYN_T) AT=400u
+.meas tran dyn_f_end_v FIND v(x1.DYN_F) AT=400u
+.meas tran x_leak_pct PARAM='100*max(x_t_max,x_f_max)/vdd'
+.end
