@@ -22,17 +22,17 @@ The architecture was then fixed for every finding in the table.
      - DR.D1 counted the precharge PMOS drains, which sat 0.72 to 1.20 um apart in the shared NWell band. Every clean cell failed the project's own check, and the planted spacing fault could not show.
      - blocks the hardening check
      - The true node's precharge PMOS is placed at Activ y = 2.06 to 2.56 um and the false node's at 5.00 to 5.50 um (esdualrail/template.py). DR.D1 still covers every diffusion.
-     - The hardening check passing on clean cells and failing on the planted spacing fault. Neither is built yet, because the hardening script does not exist yet.
+     - dr_and2 is drawn with the two bands, so its closest dynamic-node diffusions are 2.44 um apart (doc/template.rst). The hardening check that would pass on clean cells and fail on the planted spacing fault is not built yet.
    * - R3
      - A guard ring between the VSS tap and the NWell edge leaves gate room only from about y = 0.48 to 0.88 um (NW.f, pSD.j), so a 0.74 um tree NMOS cannot be one finger inside it.
      - blocks the layout
-     - Tree and foot devices inside a ring are fingers of at most 0.40 um, with their poly contacts inside the ring. dr_and2 grows to about 9 sites (32.7 um2).
-     - The kit's DRC in ``signoff run`` (drc check) on dr_and2. The area row is a stretch row of 27.2 um2, and its result is printed. The hardening check on the ring is not built yet.
+     - Tree devices inside a ring are fingers of at most 0.40 um, with their poly contacts in the ring beside the tree strip. In dr_and2 each tree device is one 0.40 um finger, because a second finger of the same gate has no way out of the ring in poly, and the foot sits outside the ring. dr_and2 is 12 sites (43.5 um2).
+     - The drc and lvs checks of ``signoff run`` on dr_and2, which pass in CI. The stretch area row of 27.2 um2 is printed as missed. The hardening check on the ring is not built yet.
    * - R4
      - The netlist writer and the layout source chose their series order independently. netgen does not permute series devices, so LVS failed on a correct cell.
      - costs a respin of every stacked cell
      - Each cell file lists its stacks in order from the dynamic node to the foot, with finger counts. The netlist writer and the layout source both read that order, and the schematic is still never derived from the layout.
-     - The lvs check of ``signoff run`` on dr_and2. The planted input-swap fault on dr_ao21 is not built yet.
+     - The lvs check of ``signoff run`` on dr_and2, which passes in CI, and the planted fault foot_contact_removed, which lvs catches. The planted input-swap fault on dr_ao21 is not built yet.
    * - R5
      - The hand value for the precharge-evaluate period summed the PC-to-output delays and a pulse width. With a 50 percent duty cycle the period is about twice the evaluate ripple, so a bench that reported half the period would have agreed.
      - breaks a cross-check
@@ -78,6 +78,46 @@ The architecture was then fixed for every finding in the table.
      - breaks the step-count rule
      - Bisection over 0 to VDD in 7 steps. A frequency with no error up to VDD is printed with VDD as its value.
      - The noise bench's pytest case with no error below VDD. Not built yet.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave five more cases. Each was run as the shortest simulation that shows it, where the part exists. The figures name the bench of ``signoff run`` that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The plan's leakage check used a node behind two off transistors, but in evaluation the foot is on and the false node of dr_and2 leaks through A_F and B_F in parallel. Nothing stated how long PC may stay high.
+     - leaves a limit unstated
+     - The cells keep no keeper. With PC held high for 400 us and every input at the spacer, the false node settles at 0.80 V (typ_1p20V_25C) and 0.84 V (slow_1p08V_125C), where the precharge PMOS's own leakage holds it, and the outputs stay below 0.3 percent of VDD. The datasheet limit is 400 us of PC high (doc/template.rst). The fast corner needs the same bench when it is added.
+     - The retention bench and the project's row dr_and2_retention (outputs at most 10 percent of VDD) at both corners.
+   * - S2
+     - A receiver that captures the word on DONE's rise can take a valid but wrong word when a strike on the last pair's node shows the other code before the true rail arrives, with ERR still low.
+     - passes a wrong word silently
+     - One capture rule for the documents and the benches: both rails, DONE and ERR are sampled at the end of a fixed evaluation time that covers the slowest data and checker path, never on DONE's rise (README).
+     - Not built yet. The block's ngspice run and the upset study must sample by this rule (signoff/pending).
+   * - S3
+     - A min_pulse_width taken from the dynamic nodes alone leaves a heavily loaded output high when PC rises, so the next stage evaluates on a stale rail.
+     - breaks a Liberty constraint
+     - The width is the time until both nodes are restored and both outputs are below 10 percent of VDD, at the largest load and the slowest PC slew, and the bench checks it with a following domino cell. The precharge_restore bench shows the gap on dr_and2 with 300 fF on each rail: the node is back at 90 percent of VDD 125 ps (typ) and 194 ps (slow) after PC falls, while X_T needs 1491 ps and 1920 ps to fall to 10 percent.
+     - The precharge_restore bench reports the two times at both corners. The Liberty builder and the pulse-width bench are not built yet (signoff/pending).
+   * - S4
+     - A Metal1 rail fed at both ends droops by only a few mV for one precharge edge of 16 cells, so the droop row passes with no decap and nothing sizes the tile from the current peak.
+     - leaves a cell unsized
+     - The droop bench feeds the straps through a stated grid and package impedance, sizes the dr_decap tile from the measured current peak under that supply, and places at least one tile per dr_pcdrv group.
+     - Not built yet (signoff/pending).
+   * - S5
+     - The energy rows divide the domino cell's energy per cycle by the kit cell's energy per transition, but a full cycle of a kit cell holds a rise and a fall, so a bench that takes both over one cycle halves every ratio.
+     - halves a reported figure
+     - The kit cell's full-cycle energy is divided by its two output transitions before the ratio is formed, and a test with known energies checks that factor.
+     - Not built yet (signoff/pending).
 
 Later reviews
 -------------

@@ -13,6 +13,12 @@ Cells are double-height row cells, 7.56 um tall on their own 0.48 um site (DualR
 
 The other cells of the plan, the Liberty and Verilog views, the benches and the demonstrator block are listed in signoff/pending until they are built.
 
+## Using the cells
+
+A pair is written (X_F, X_T): (0,0) is the spacer, (1,0) is 0, (0,1) is 1 and (1,1) is illegal. While PC is low, every cell precharges and its outputs show the spacer. While PC is high, exactly one rail of each output rises once the inputs are valid, and inputs may only rise. The cells have no keeper, so PC may stay high for at most 400 us.
+
+Capture a word by sampling both rails of every pair, DONE and ERR at the end of a fixed evaluation time that covers the slowest data and checker path. Never capture on DONE's rise, because a strike on the last pair can show the other valid code before the true rail and ERR arrive.
+
 ## Building
 
 On a fresh machine, from the repository root:
