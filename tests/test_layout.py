@@ -1,6 +1,5 @@
 # Layout writer tests
 
-import json
 from pathlib import Path
 
 import pytest

@@ -1,7 +1,7 @@
 # Footed DCVSL stage floorplan
 
 from esdualrail import frame, template
-from esdualrail.draw import Mirrored, snap_up
+from esdualrail.draw import snap_up
 
 
 class LayoutError(Exception):
@@ -21,7 +21,8 @@ class Plan:
     Each half holds, from left to right, the output inverter, the guard ring
     around the half's tree and a column with the precharge PMOS. The foot sits
     under the true half's precharge PMOS. Every net that leaves a ring climbs
-    on a Metal2 jumper, so that the ring's Metal1 strap stays closed."""
+    on a Metal2 jumper over the ring's Metal1 strap, except FOOT, which
+    crosses the bare right bar of the true ring on Metal1."""
 
     def __init__(self, d, s, cell):
         self.d, self.s, self.cell = d, s, cell
@@ -41,7 +42,6 @@ class Plan:
         tap_top = template.PTAP_STRIPS[0][1]
         self.strip_y0 = tap_top + rule("pSD_c1") + rule("pSD_j")
         self.strip_y1 = self.ring_top0 - rule("pSD_c1") - rule("pSD_j")
-        self.strip_cy = (self.strip_y0 + self.strip_y1) / 2
         self.rail_clear = template.RAIL_WIDTH / 2 + s.m1_space
         self.gate_cy = self.ring_top0 - s.cut_to_activ - self.half_cut
         self.strap_cy = template.RING_TOP_MAX - self.ring / 2
@@ -61,6 +61,7 @@ class Plan:
         if abs(device_width(cell, "pre_t") - (template.PRECHARGE_TRUE[1] - template.PRECHARGE_TRUE[0])) > 1e-9:
             raise LayoutError(f"{cell.NAME}: the precharge PMOS must fill its template band")
         self.strip_y1 = self.strip_y0 + tree_w
+        self.strip_cy = (self.strip_y0 + self.strip_y1) / 2
 
     # pads and wires
     def m1_pad(self, x0, y0, x1, y1, grow="down"):
@@ -237,7 +238,6 @@ class Plan:
     def stage(self, true_items, false_items, mid_width=None):
         d, s = self.d, self.s
         p = self.place(true_items, false_items, mid_width)
-        column_items = {"p": lambda dyn: [("sd", dyn, True), ("g", "PC"), ("sd", "VDD", True)]}
         halves = {}
         for upper, items, out, dyn in ((False, true_items, "X_T", "DYN_T"),
                                        (True, false_items, "X_F", "DYN_F")):
@@ -252,7 +252,8 @@ class Plan:
 
             # precharge PMOS in the right column
             pre_y0, pre_y1 = template.PRECHARGE_TRUE
-            pre = s.strip("p", p["column_x0"], pre_y0, pre_y1, column_items["p"](dyn), endcap_low=0.0)
+            pre = s.strip("p", p["column_x0"], pre_y0, pre_y1,
+                          [("sd", dyn, True), ("g", "PC"), ("sd", "VDD", True)], endcap_low=0.0)
             halves[upper] = {"inv": inv, "exits": exits, "pre": pre, "dyn": dyn}
         d.mirror = False
         self.wire(p, halves)
