@@ -65,23 +65,15 @@ class Plan:
 
     # pads and wires
     def m1_pad(self, x0, y0, x1, y1, grow="down"):
-        """Metal1 rectangle, lengthened to the area rule."""
+        """Metal1 rectangle, lengthened down or up to the area rule."""
         width, height = x1 - x0, y1 - y0
         if width * height < self.min_area:
             extra = snap_up(self.min_area / width) - height
             if grow == "down":
                 y0 -= extra
-            elif grow == "up":
-                y1 += extra
             else:
-                x1 += snap_up(self.min_area / height) - width
+                y1 += extra
         self.s.m1(x0, y0, x1, y1)
-        return (x0, y0, x1, y1)
-
-    def via_pad(self, cx, cy, grow="down"):
-        """Via with its Metal1 landing and a Metal1 area that passes the area rule."""
-        self.s.via1(cx, cy)
-        return self.m1_pad(cx - self.via_side, cy - self.via_end, cx + self.via_side, cy + self.via_end, grow)
 
     def jumper(self, cx, y0, y1):
         half = self.s.m2_width / 2
