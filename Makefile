@@ -1,7 +1,6 @@
 # esdualrail build
 
 PYTHON ?= .venv/bin/python
-CELLS := dr_and2 dr_tap
 BUILD := build
 
 .PHONY: all setup rules layout netlists views test clean
@@ -19,10 +18,10 @@ rules: setup
 	$(PYTHON) -m esdualrail.rules $(BUILD)/rules.json
 
 layout: rules
-	$(PYTHON) -m esdualrail.layout --rules $(BUILD)/rules.json --out $(BUILD) $(CELLS)
+	$(PYTHON) -m esdualrail.layout --rules $(BUILD)/rules.json --out $(BUILD)
 
 netlists: setup
-	$(PYTHON) -m esdualrail.netlist --out $(BUILD)/netlists $(CELLS)
+	$(PYTHON) -m esdualrail.netlist --out $(BUILD)/netlists
 
 # copy the built views over the committed ones; run by hand before a commit, never in CI
 views:

@@ -227,8 +227,17 @@ class Plan:
         return {"inv_x0": inset, "ring": (ring_x0, ring_x1), "c0": c0, "c1": c1,
                 "strip_x0": strip_x0, "column_x0": ring_x1 + self.n_to_ring}
 
-    def stage(self, true_items, false_items, mid_width=None):
+    def aligned_mid(self, true_items, false_items):
+        """Widen the true tree's uncontacted middle until both strips are equally
+        long, so that their right-hand FOOT contacts share one Metal2 jumper."""
+        default = self.s.poly_space
+        true_len = self.s.pieces(0, true_items)[-1][2]
+        false_len = self.s.pieces(0, false_items)[-1][2]
+        return default + max(0.0, false_len - true_len)
+
+    def stage(self, true_items, false_items):
         d, s = self.d, self.s
+        mid_width = self.aligned_mid(true_items, false_items)
         p = self.place(true_items, false_items, mid_width)
         halves = {}
         for upper, items, out, dyn in ((False, true_items, "X_T", "DYN_T"),

@@ -15,4 +15,4 @@ FALSE_TREE = [("sd", "FOOT", True), ("g", "A_F"), ("sd", "DYN_F", True),
 def draw(d, s, cell):
     frame.draw(d, s)
     plan = domino.Plan(d, s, cell)
-    plan.stage(TRUE_TREE, FALSE_TREE, mid_width=0.38)
+    plan.stage(TRUE_TREE, FALSE_TREE)
