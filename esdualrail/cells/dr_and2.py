@@ -10,6 +10,8 @@ DIRECTIONS = {
     "X_T": "output", "X_F": "output", "VDD": "inout", "VSS": "inout",
 }
 FUNCTION = {"X_T": "PC & A_T & B_T", "X_F": "PC & (A_F | B_F)"}
+CLOCK = "PC"
+PAIRS = (("A_T", "A_F"), ("B_T", "B_F"))
 
 # Tree devices inside a guard ring are single fingers of at most 0.40 um.
 STACKS = (

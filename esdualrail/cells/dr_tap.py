@@ -6,3 +6,5 @@ PORTS = ("VDD", "VSS")
 DIRECTIONS = {"VDD": "inout", "VSS": "inout"}
 FUNCTION = {}
 STACKS = ()
+CLOCK = None
+PAIRS = ()
