@@ -1,0 +1,476 @@
+# Domino cell characterisation
+
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from esdualrail import corners, logic, ngspice, waves
+
+# Table axes, from the kit's ranges (index values of sg13g2_stdcell)
+SLEWS = (18.6e-12, 174e-12, 640.8e-12, 1263e-12, 2507.4e-12)
+LOADS = (1e-15, 23.4e-15, 64.8e-15, 180e-15, 300e-15)
+
+# Run schedule
+QUICK_SLEW = 50e-12
+RAMP_PER_SLEW = 1 / (waves.SLEW_UPPER - waves.SLEW_LOWER)
+START = 0.2e-9
+SETTLE = 6e-9
+ARRIVAL = 1e-9
+MAX_STEP = 100e-12
+OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
+
+# Precharge width search
+PULSE_LIMIT = 8e-9
+PULSE_STEPS = 10
+PULSE_MARGIN = 1.05
+PULSE_EVALUATE = 10e-9
+PULSE_DATA_LEAD = 0.5e-9
+PULSE_DATA_LAG = 0.2e-9
+FOLLOWER_LOAD = 10e-15
+RESTORED = 0.9
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+def ramp(slew):
+    return slew * RAMP_PER_SLEW
+
+
+def node(pin, index):
+    return f"{pin.lower()}_{index}"
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
+
+
+def edges(vdd, level, changes):
+    """PWL points of a pin that starts at level and turns over at each (50 percent time, slew)."""
+    points = [(0.0, vdd * level)]
+    for middle, slew in changes:
+        half = ramp(slew) / 2
+        if middle - half <= points[-1][0]:
+            raise CharacterisationError(f"edges at {middle:.4g} s overlap the one before")
+        points += [(middle - half, points[-1][1]), (middle + half, vdd * (1 - points[-1][1] / vdd))]
+    return points
+
+
+@dataclass
+class Trial:
+    """One ngspice run: every slew and load of the tables, each in its own instance."""
+
+    cell: object
+    corner: corners.Corner
+    name: str
+    kind: str  # "clock" or "data"
+    word: dict
+    moving: str
+    slew: float = SLEWS[0]
+    times: dict = field(default_factory=dict)
+
+    @property
+    def run_name(self):
+        return f"{self.name}_s{SLEWS.index(self.slew)}"
+
+    def schedule(self):
+        longest = ramp(max(SLEWS))
+        quick = ramp(QUICK_SLEW)
+        if self.kind == "clock":
+            rise = START + longest / 2
+        else:
+            rise = START + quick + ARRIVAL + longest / 2
+        fall = rise + longest + SETTLE
+        times = {"rise": rise, "fall": fall, "end": fall + longest + SETTLE,
+                 "evaluate": (rise - longest / 2, fall - longest / 2),
+                 "precharge": (fall - longest / 2, fall + longest + SETTLE),
+                 "clock_rise": START + quick / 2, "release": fall + ARRIVAL}
+        self.times = {key: picoseconds(value) for key, value in times.items()}
+        return self.times
+
+    def sources(self, index, slew):
+        vdd, times, cell = self.corner.vdd, self.times, self.cell
+        lines = []
+        for pin in [cell.CLOCK] + logic.data_rails(cell):
+            if pin == cell.CLOCK and self.kind == "clock":
+                points = edges(vdd, 0, [(times["rise"], slew), (times["fall"], slew)])
+            elif pin == cell.CLOCK:
+                points = edges(vdd, 0, [(times["clock_rise"], QUICK_SLEW), (times["fall"], QUICK_SLEW)])
+            elif pin == self.moving:
+                points = edges(vdd, 0, [(times["rise"], slew), (times["release"], QUICK_SLEW)])
+            elif self.word[pin]:
+                points = edges(vdd, 1, [(times["release"], QUICK_SLEW)])
+            else:
+                points = [(0.0, 0.0)]
+            lines.append(f"V{node(pin, index)} {node(pin, index)} 0 {pwl(points)}")
+        return lines
+
+    def deck(self, netlist):
+        self.schedule()
+        cell = self.cell
+        lines = [f"{cell.NAME} {self.name} at {self.corner.name}", *corners.model_lines(self.corner),
+                 f".include {netlist}"]
+        saves = []
+        slew = self.slew
+        for index, load in enumerate(LOADS):
+            ports = [node(port, index) if port not in ("VSS",) else "0" for port in cell.PORTS]
+            lines += [f"* instance {index}: slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF",
+                      f"Vvdd_{index} vdd_{index} 0 {self.corner.vdd:g}", *self.sources(index, slew),
+                      f"X{index} {' '.join(ports)} {cell.NAME}"]
+            lines += [f"C{node(pin, index)} {node(pin, index)} 0 {load:.6g}" for pin in cell.FUNCTION]
+            saves += [f"v({node(pin, index)})" for pin in cell.FUNCTION]
+            saves += [f"v({node(self.moving, index)})", f"i(Vvdd_{index})", f"i(V{node(self.moving, index)})"]
+        lines += [f".option {OPTIONS}", ".control", f"save {' '.join(saves)}",
+                  f"tran 1p {self.times['end']:.12g} 0 {MAX_STEP:g}", "set wr_singlescale",
+                  f"wrdata {self.run_name}.txt {' '.join(saves)}", "quit", ".endc", ".end", ""]
+        return "\n".join(lines), len(saves)
+
+
+def instances():
+    return [(slew, load) for slew in SLEWS for load in LOADS]
+
+
+def picoseconds(value):
+    if isinstance(value, tuple):
+        return tuple(picoseconds(part) for part in value)
+    return round(value, 12)
+
+
+@dataclass
+class Point:
+    """What one instance of one trial measured."""
+
+    rise: tuple = None  # (delay, slew) of the output that rises
+    fall: tuple = None
+    evaluate_energy: float = 0.0
+    precharge_energy: float = 0.0
+    rise_charge: float = 0.0
+    fall_charge: float = 0.0
+
+
+def measure(trial, data):
+    """[Point] for each load, in the order of LOADS."""
+    cell, vdd, times = trial.cell, trial.corner.vdd, trial.times
+    outputs = list(cell.FUNCTION)
+    after = {**trial.word, trial.moving: 1} if trial.kind == "data" else trial.word
+    switching = [pin for pin in outputs if logic.output_level(cell, pin, after)]
+    if len(switching) > 1:
+        raise CharacterisationError(f"{cell.NAME} {trial.name}: both outputs rise")
+    time, columns, found = data[:, 0], len(outputs) + 3, []
+    evaluate, precharge = times["evaluate"], times["precharge"]
+    for index in range(len(LOADS)):
+        part = data[:, 1 + index * columns:1 + (index + 1) * columns]
+        rails, stimulus, supply, source = dict(zip(outputs, part.T)), part[:, -3], part[:, -2], part[:, -1]
+        point = Point()
+        try:
+            for pin in outputs:
+                if pin not in switching and not (waves.stays_low(time, rails[pin], vdd, *evaluate)
+                                                 and waves.stays_low(time, rails[pin], vdd, *precharge)):
+                    raise waves.MeasureError(f"{pin} rises, and it must stay low")
+            if switching:
+                pin = switching[0]
+                point.rise = waves.delay(time, stimulus, rails[pin], vdd, True, True, *evaluate)
+                if trial.kind == "clock":
+                    point.fall = waves.delay(time, stimulus, rails[pin], vdd, False, False, *precharge)
+            point.evaluate_energy = -vdd * waves.charge(time, supply, *evaluate)
+            point.precharge_energy = -vdd * waves.charge(time, supply, *precharge)
+            point.rise_charge = -waves.charge(time, source, *evaluate)
+            point.fall_charge = waves.charge(time, source, *precharge)
+        except waves.MeasureError as error:
+            raise CharacterisationError(f"{cell.NAME} {trial.run_name} load {index} at {trial.corner.name}: {error}") from None
+        found.append(point)
+    return found
+
+
+def trials(cell, corner):
+    """Every run of a domino cell at one corner: each side state of each arc and the quiet clock, at each slew."""
+    found = []
+    spacer = {rail: 0 for rail in logic.data_rails(cell)}
+    found.append(Trial(cell, corner, "clock_quiet", "clock", spacer, cell.CLOCK))
+    seen = set()
+    for arc in logic.clock_arcs(cell):
+        for state in arc.states:
+            if state not in seen:
+                seen.add(state)
+                found.append(Trial(cell, corner, "clock_" + word_name(state), "clock", dict(state), cell.CLOCK))
+    for arc in logic.data_arcs(cell):
+        for state in arc.states:
+            name = f"data_{arc.related.lower()}_{word_name(state)}"
+            if name not in [trial.name for trial in found]:
+                found.append(Trial(cell, corner, name, "data", dict(state), arc.related))
+    return [Trial(trial.cell, corner, trial.name, trial.kind, trial.word, trial.moving, slew)
+            for trial in found for slew in SLEWS]
+
+
+def word_name(state):
+    return "".join(str(level) for _, level in sorted(state))
+
+
+# Leakage
+
+def leakage_states(cell):
+    return [{cell.CLOCK: clock, **word} for clock in (0, 1) for word in logic.words(cell)]
+
+
+def leakage_deck(cell, corner, netlist):
+    lines = [f"{cell.NAME} leakage at {corner.name}", *corners.model_lines(corner), f".include {netlist}"]
+    control = []
+    for index, state in enumerate(leakage_states(cell)):
+        ports = []
+        for port in cell.PORTS:
+            if port == "VSS":
+                ports.append("0")
+            elif port == "VDD":
+                ports.append(f"vdd_{index}")
+            else:
+                ports.append(node(port, index))
+        lines += [f"Vvdd_{index} vdd_{index} 0 {corner.vdd:g}", f"X{index} {' '.join(ports)} {cell.NAME}"]
+        lines += [f"V{node(pin, index)} {node(pin, index)} 0 {corner.vdd * level:g}" for pin, level in state.items()]
+        control += [f"let leak{index} = -{corner.vdd:g} * i(Vvdd_{index})", f"print leak{index}"]
+    lines += [".control", "op", *control, "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def when(state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+# Precharge width
+
+def pulse_words(cell):
+    """(a word that raises the true rail, a word that raises the false rail), with no spacer pair."""
+    full = [word for word in logic.words(cell)
+            if all(word[true] != word[false] for true, false in cell.PAIRS)]
+    true_output, false_output = list(cell.FUNCTION)
+    one = next(word for word in full if logic.output_level(cell, true_output, word))
+    zero = next(word for word in full if logic.output_level(cell, false_output, word))
+    return one, zero
+
+
+def follower_tie(cell):
+    """Levels of every pair but the first that make the output repeat the first pair."""
+    first, rest = cell.PAIRS[0], [rail for pair in cell.PAIRS[1:] for rail in pair]
+    true_output, false_output = list(cell.FUNCTION)
+    for word in logic.words(cell):
+        if any(word[true] == word[false] for true, false in cell.PAIRS[1:]):
+            continue
+        tie = {rail: word[rail] for rail in rest}
+        levels = [{first[0]: a, first[1]: 1 - a, **tie} for a in (0, 1)]
+        if [logic.output_level(cell, true_output, level) for level in levels] == [False, True] and \
+           [logic.output_level(cell, false_output, level) for level in levels] == [True, False]:
+            return tie
+    raise CharacterisationError(f"{cell.NAME}: no tie of the other pairs makes the output follow the first pair")
+
+
+def pulse_clock(vdd, first, second, width, slew):
+    """PC low from its 50 percent fall at first to its 50 percent rise after width, rising first at the start."""
+    half = ramp(slew) / 2
+    fall = (second - half, second + half)
+    rise = (second + width - half, second + width + half)
+    corners_of = sorted({first - half, first + half, *fall, *rise})
+
+    def level(t):
+        up = np.clip((t - (first - half)) / (2 * half), 0, 1)
+        down = np.clip((t - fall[0]) / (2 * half), 0, 1)
+        again = np.clip((t - rise[0]) / (2 * half), 0, 1)
+        return vdd * (up - down + again)
+
+    return [(0.0, 0.0)] + [(t, float(level(t))) for t in corners_of]
+
+
+def pulse_deck(cell, corner, netlist, width):
+    vdd, longest = corner.vdd, ramp(max(SLEWS))
+    first = picoseconds(START + longest / 2)
+    second = picoseconds(first + longest + PULSE_EVALUATE)
+    end = picoseconds(second + width + longest / 2 + PULSE_DATA_LAG + PULSE_EVALUATE)
+    one, zero = pulse_words(cell)
+    tie = follower_tie(cell)
+    rails = logic.data_rails(cell)
+    lines = [f"{cell.NAME} precharge width {width * 1e12:.1f} ps at {corner.name}", *corners.model_lines(corner),
+             f".include {netlist}"]
+    saves, cases = [], []
+    for index, (slew, (before, after)) in enumerate((s, order) for s in (min(SLEWS), max(SLEWS))
+                                                    for order in ((one, zero), (zero, one))):
+        cases.append((slew, before, after))
+        arrival = picoseconds(second + width + ramp(slew) / 2 + PULSE_DATA_LAG)
+        lines += [f"* case {index}: slew {slew * 1e12:.4g} ps", f"Vvdd_{index} vdd_{index} 0 {vdd:g}",
+                  f"Vpc_{index} pc_{index} 0 {pwl(pulse_clock(vdd, first, second, width, slew))}"]
+        for rail in rails:
+            changes = ([(second - PULSE_DATA_LEAD, QUICK_SLEW)] if before[rail] else []) + \
+                      ([(arrival, QUICK_SLEW)] if after[rail] else [])
+            lines.append(f"V{node(rail, index)} {node(rail, index)} 0 {pwl(edges(vdd, before[rail], changes))}")
+        outputs = list(cell.FUNCTION)
+        stage = {cell.CLOCK: f"pc_{index}", "VDD": f"vdd_{index}", "VSS": "0"}
+        first_ports = [stage.get(port, node(port, index)) for port in cell.PORTS]
+        follow = dict(stage)
+        follow |= {cell.PAIRS[0][0]: node(outputs[0], index), cell.PAIRS[0][1]: node(outputs[1], index)}
+        follow |= {rail: (f"vdd_{index}" if level else "0") for rail, level in tie.items()}
+        follow |= {pin: f"{pin.lower()}_next_{index}" for pin in outputs}
+        lines += [f"X{index} {' '.join(first_ports)} {cell.NAME}",
+                  f"Xnext{index} {' '.join(follow[port] for port in cell.PORTS)} {cell.NAME}"]
+        lines += [f"C{node(pin, index)} {node(pin, index)} 0 {max(LOADS):g}" for pin in outputs]
+        lines += [f"C{pin.lower()}_next_{index} {pin.lower()}_next_{index} 0 {FOLLOWER_LOAD:g}" for pin in outputs]
+        saves += [f"v(pc_{index})", f"v(x{index}.dyn_t)", f"v(x{index}.dyn_f)"]
+        saves += [f"v({node(pin, index)})" for pin in outputs] + [f"v({pin.lower()}_next_{index})" for pin in outputs]
+    lines += [f".option {OPTIONS}", ".control", f"save {' '.join(saves)}", f"tran 1p {end:.12g} 0 {MAX_STEP:g}",
+              "set wr_singlescale", f"wrdata pulse.txt {' '.join(saves)}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines), len(saves), cases, (second + width, end)
+
+
+def pulse_works(cell, vdd, data, cases, window):
+    """Whether every case restored its nodes and outputs by PC's rise and then showed the second word in both stages."""
+    time, (rise, end) = data[:, 0], window
+    true_output, false_output = list(cell.FUNCTION)
+    for index, (_, _, after) in enumerate(cases):
+        part = data[:, 1 + index * 7:1 + (index + 1) * 7]
+        nodes, outputs, follower = part[:, 1:3], part[:, 3:5], part[:, 5:7]
+        # take PC's rise from the schedule, since a short pulse on a slow slew never reaches half the supply
+        at = rise
+        restored = all(waves.level_at(time, column, at) >= RESTORED * vdd for column in nodes.T) and \
+            all(waves.level_at(time, column, at) <= waves.SETTLED * vdd for column in outputs.T)
+        if not restored:
+            return False
+        right = 0 if logic.output_level(cell, true_output, after) else 1
+        for rails in (outputs, follower):
+            high, low = rails[:, right], rails[:, 1 - right]
+            if waves.level_at(time, high, end) < RESTORED * vdd or waves.level_at(time, low, end) > waves.SETTLED * vdd:
+                return False
+            if not waves.stays_low(time, low, vdd, at, end):
+                return False
+    return True
+
+
+def pulse_width(cell, corner, netlist, folder, record):
+    """The shortest PC low pulse that works, by bisection in a fixed number of steps."""
+
+    def works(width, step):
+        deck, count, cases, window = pulse_deck(cell, corner, netlist, width)
+        run = ngspice.run(deck, folder / f"pulse{step:02d}", "pulse")
+        record(run)
+        data = ngspice.read_columns(run.folder / "pulse.txt", count)
+        return pulse_works(cell, corner.vdd, data, cases, window)
+
+    low, high = 0.0, PULSE_LIMIT
+    if not works(high, 0):
+        raise CharacterisationError(f"{cell.NAME} at {corner.name}: a precharge of {high * 1e9:g} ns does not work")
+    for step in range(1, PULSE_STEPS + 1):
+        middle = (low + high) / 2
+        if works(middle, step):
+            high = middle
+        else:
+            low = middle
+
+    # state the working end of the last bracket with a margin, so that a rerun on another deck still works
+    return math.ceil(round(high * PULSE_MARGIN / 1e-12, 6)) * 1e-12
+
+
+# Whole cell
+
+@dataclass
+class Result:
+    cell: object
+    corner: corners.Corner
+    points: dict  # trial name: [Point]
+    trials: list
+    leakage: list  # (state, watts)
+    pulse: float
+    runs: int
+    cpu_seconds: float
+
+
+class Recorder:
+    def __init__(self):
+        self.runs, self.cpu = 0, 0.0
+
+    def __call__(self, run):
+        self.runs += 1
+        self.cpu += run.cpu_seconds
+
+
+def characterise(jobs, folder, workers=None):
+    """{(cell, corner): Result} for every (cell, corner, netlist) of jobs, in parallel runs."""
+    workers = workers or os.cpu_count() or 1
+    recorders = {(cell.NAME, corner.name): Recorder() for cell, corner, _ in jobs}
+
+    def simulate(trial, netlist):
+        deck, count = trial.deck(netlist)
+        run = ngspice.run(deck, folder / trial.corner.name / trial.cell.NAME / trial.run_name, trial.run_name)
+        recorders[trial.cell.NAME, trial.corner.name](run)
+        return measure(trial, ngspice.read_columns(run.folder / f"{trial.run_name}.txt", count))
+
+    def leak(cell, corner, netlist):
+        states = leakage_states(cell)
+        run = ngspice.run(leakage_deck(cell, corner, netlist), folder / corner.name / cell.NAME / "leakage", "leakage")
+        recorders[cell.NAME, corner.name](run)
+        found = ngspice.values(run.log, [f"leak{index}" for index in range(len(states))])
+        return [(state, found[f"leak{index}"]) for index, state in enumerate(states)]
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {}
+        for cell, corner, netlist in jobs:
+            key = (cell.NAME, corner.name)
+            futures[key] = {
+                "trials": [(trial, pool.submit(simulate, trial, netlist)) for trial in trials(cell, corner)],
+                "leakage": pool.submit(leak, cell, corner, netlist),
+                "pulse": pool.submit(pulse_width, cell, corner, netlist, folder / corner.name / cell.NAME,
+                                     recorders[key]),
+            }
+        results = {}
+        for cell, corner, netlist in jobs:
+            key = (cell.NAME, corner.name)
+            parts = futures[key]
+            points = {}
+            for trial, future in parts["trials"]:
+                points.setdefault(trial.name, [None] * len(instances()))
+                row = SLEWS.index(trial.slew)
+                points[trial.name][row * len(LOADS):(row + 1) * len(LOADS)] = future.result()
+            results[key] = Result(cell, corner, points, [trial for trial, _ in parts["trials"] if trial.slew == SLEWS[0]],
+                                  parts["leakage"].result(), parts["pulse"].result(), 0, 0.0)
+    for key, result in results.items():
+        result.runs, result.cpu_seconds = recorders[key].runs, recorders[key].cpu
+    return results
+
+
+# Tables
+
+def grid(points, pick):
+    """A 5 by 5 list (slews by loads) of pick(point) over the instances."""
+    values = [pick(point) for point in points]
+    return [values[row * len(LOADS):(row + 1) * len(LOADS)] for row in range(len(SLEWS))]
+
+
+def slowest_tables(result, arc, edge):
+    """(delay table, transition table) of an arc: the slowest side state's delay and the largest slew."""
+    names = arc_trials(result, arc)
+    delays, slews = [], []
+    for index in range(len(instances())):
+        candidates = []
+        for name in names:
+            measured = getattr(result.points[name][index], edge)
+            candidates.append((name, measured[0], measured[1]))
+        delays.append(waves.slowest(candidates)[1])
+        slews.append(max(candidate[2] for candidate in candidates))
+    return reshape(delays), reshape(slews)
+
+
+def reshape(values):
+    return [values[row * len(LOADS):(row + 1) * len(LOADS)] for row in range(len(SLEWS))]
+
+
+def arc_trials(result, arc):
+    if arc.related == result.cell.CLOCK:
+        return ["clock_" + word_name(state) for state in arc.states]
+    return [f"data_{arc.related.lower()}_{word_name(state)}" for state in arc.states]
+
+
+def mean_table(result, names, pick):
+    return reshape([float(np.mean([pick(result.points[name][index], index) for name in names]))
+                    for index in range(len(instances()))])
+
+
+def load_of(index):
+    return instances()[index][1]

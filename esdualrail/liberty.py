@@ -1,0 +1,132 @@
+# Liberty builder
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from esdualrail import cells, characterise, corners, libfile, logic, ngspice, template, waves
+from esdualrail.characterise import LOADS, SLEWS, CharacterisationError
+
+BUDGET_CPU_MINUTES = 30
+FLAGS = {"dr_tap": ("dont_touch", "dont_use")}
+
+
+def area(cell):
+    return round(cell.SITES * template.SITE_WIDTH * template.CELL_HEIGHT, 6)
+
+
+def domino_cell(result):
+    cell, corner = result.cell, result.corner
+    vdd = corner.vdd
+    clock_arcs, data_arcs = logic.clock_arcs(cell), logic.data_arcs(cell)
+    pins = []
+
+    # input capacitance from every edge of each pin at the fastest slew and lightest load
+    charges = {pin: [] for pin in [cell.CLOCK] + logic.data_rails(cell)}
+    for trial in result.trials:
+        point = result.points[trial.name][0]
+        charges[trial.moving] += [point.rise_charge / vdd, point.fall_charge / vdd]
+
+    # clock energy with no output switching, over slews at the lightest load
+    quiet = result.points["clock_quiet"]
+    clock_power = {"rise_power": [quiet[row * len(LOADS)].evaluate_energy for row in range(len(SLEWS))],
+                   "fall_power": [quiet[row * len(LOADS)].precharge_energy for row in range(len(SLEWS))]}
+    pins.append({"name": cell.CLOCK, "direction": "input", "clock": True,
+                 "capacitance": mean(charges[cell.CLOCK]), "min_pulse_width_low": result.pulse,
+                 "power": [clock_power]})
+    for rail in logic.data_rails(cell):
+        pins.append({"name": rail, "direction": "input", "capacitance": mean(charges[rail])})
+
+    for output in cell.FUNCTION:
+        timing, power = [], []
+        for arc in [a for a in clock_arcs + data_arcs if a.output == output]:
+            entry = {"related": arc.related}
+            entry["cell_rise"], entry["rise_transition"] = characterise.slowest_tables(result, arc, "rise")
+            names = characterise.arc_trials(result, arc)
+            energy = {"related": arc.related,
+                      "rise_power": characterise.mean_table(
+                          result, names, lambda p, i: p.evaluate_energy - characterise.load_of(i) * vdd ** 2)}
+            if arc.related == cell.CLOCK:
+                entry["cell_fall"], entry["fall_transition"] = characterise.slowest_tables(result, arc, "fall")
+                energy["fall_power"] = characterise.mean_table(result, names, lambda p, i: p.precharge_energy)
+            timing.append(entry)
+            power.append(energy)
+        pins.append({"name": output, "direction": "output", "function": logic.liberty_function(cell.FUNCTION[output]),
+                     "max_capacitance": max(LOADS), "timing": timing, "power": power})
+
+    leakage = [(characterise.when(state), watts) for state, watts in result.leakage]
+    return {"name": cell.NAME, "area": area(cell), "cell_leakage": mean([watts for _, watts in leakage]),
+            "leakage": leakage, "pins": pins}
+
+
+def mean(values):
+    if not values:
+        raise CharacterisationError("no value to average")
+    return sum(values) / len(values)
+
+
+def plain_cell(cell):
+    return {"name": cell.NAME, "area": area(cell), "cell_leakage": 0.0, "flags": FLAGS.get(cell.NAME, ())}
+
+
+def report(results, seconds):
+    lines = ["Characterisation report, written by esdualrail.liberty", ""]
+    total_runs, total_cpu = 0, 0.0
+    for (name, corner), result in sorted(results.items()):
+        lines.append(f"{name} at {corner}: {result.runs} ngspice runs, {result.cpu_seconds:.1f} CPU-seconds, "
+                     f"min_pulse_width_low of {result.cell.CLOCK} {result.pulse * 1e12:.1f} ps")
+        total_runs += result.runs
+        total_cpu += result.cpu_seconds
+    lines += ["", f"total: {total_runs} ngspice runs, {total_cpu / 60:.2f} CPU-minutes of ngspice "
+              f"against a budget of {BUDGET_CPU_MINUTES} CPU-minutes for every cell at both corners, "
+              f"{seconds:.0f} s of wall time", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m esdualrail.liberty")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--limits", default=corners.LIMITS)
+    parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("cells", nargs="*", default=list(cells.CELLS))
+    args = parser.parse_args(argv)
+    out, work, started = Path(args.out), Path(args.work).resolve(), time.monotonic()
+    try:
+        corner_list = corners.load(args.limits)
+        loaded = [cells.load(name) for name in args.cells]
+        jobs = []
+        for cell in loaded:
+            if cell.CLOCK is None:
+                continue
+            logic.check(cell)
+            netlist = Path(args.extracted, f"{cell.NAME}.spice").resolve()
+            if not netlist.is_file():
+                raise CharacterisationError(f"{netlist}: no extracted netlist (run make extract)")
+            jobs += [(cell, corner, netlist) for corner in corner_list]
+        print(f"liberty: {len(jobs)} cell corners on {args.workers or 'all'} workers", flush=True)
+        results = characterise.characterise(jobs, work, args.workers)
+        out.mkdir(parents=True, exist_ok=True)
+        for corner in corner_list:
+            library = f"esdualrail_{corner.name}"
+            described = [domino_cell(results[cell.NAME, corner.name]) if cell.CLOCK else plain_cell(cell)
+                         for cell in loaded]
+            header = (f"{library}: written by esdualrail.liberty from ngspice runs on the netlists of "
+                      f"signoff extract; do not edit.")
+            text = libfile.write(library, corner, described, SLEWS, LOADS, header)
+            (out / f"{library}.lib").write_text(text)
+            print(f"liberty: wrote {out / library}.lib", flush=True)
+        summary = report(results, time.monotonic() - started)
+        (out / "characterisation.txt").write_text(summary)
+        print(summary, flush=True)
+    except (CharacterisationError, corners.CornerError, ngspice.SimulationError, logic.LogicError,
+            waves.MeasureError, KeyError) as error:
+        print(f"liberty: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
