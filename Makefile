@@ -2,10 +2,11 @@
 
 PYTHON ?= .venv/bin/python
 BUILD := build
+CONFIG := signoff/esdualrail.toml
 
-.PHONY: all setup rules layout netlists views test clean
+.PHONY: all setup rules layout netlists extract liberty verilog views test clean
 
-all: setup rules layout netlists
+all: setup rules layout netlists extract liberty verilog
 
 setup: .venv/ready
 
@@ -23,14 +24,27 @@ layout: rules
 netlists: setup
 	$(PYTHON) -m esdualrail.netlist --out $(BUILD)/netlists
 
+# extract every cell as signoff simulates it, from the built GDS and the committed schematics
+extract: layout netlists
+	signoff extract $(CONFIG)
+
+liberty: extract
+	$(PYTHON) -m esdualrail.liberty --extracted $(BUILD)/extracted --out $(BUILD)/lib --work $(BUILD)/characterise
+
+verilog: liberty
+	$(PYTHON) -m esdualrail.verilog --out $(BUILD)/verilog
+
 # copy the built views over the committed ones; run by hand before a commit, never in CI
 views:
 	cp $(BUILD)/netlists/*.spice netlists/
 	cp $(BUILD)/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp $(BUILD)/lib/esdualrail_*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/esdualrail.toml | tee $(BUILD)/signoff.out
+	signoff run $(CONFIG) | tee $(BUILD)/signoff.out
 	@tail -n 1 $(BUILD)/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@echo "== signoff/pending"; cat signoff/pending
 	@echo "== tests/misses.txt"; cat tests/misses.txt

@@ -17,7 +17,7 @@ The architecture was then fixed for every finding in the table.
      - The build copied its views over the committed ones before signoff ran, so the ``[[rebuilt]]`` check compared a file with itself and a stale view passed. A fresh clone had nothing built, because ``make test`` did not depend on the build.
      - blocks a requirement
      - ``make test`` depends on the build, and every make target writes only under build/. ``make views`` copies to the committed paths and CI never runs it. The ``[[rebuilt]]`` entries pair each committed view with its build/ copy.
-     - The CI run on a clean clone (.ci/run) and the rebuilt check of ``signoff run``, which compares lef/ and netlists/ with build/. The test that edits a committed Liberty value in a copy is not built yet, because Liberty comes in a later issue.
+     - The CI run on a clean clone (.ci/run) and the rebuilt check of ``signoff run``, which compares lef/, netlists/, lib/ and verilog/ with build/. The planted fault stale_liberty edits one committed Liberty value in a copy, and rebuilt must fail on it. That fault does not rerun make in the copy.
    * - R2
      - DR.D1 counted the precharge PMOS drains, which sat 0.72 to 1.20 um apart in the shared NWell band. Every clean cell failed the project's own check, and the planted spacing fault could not show.
      - blocks the hardening check
@@ -42,7 +42,7 @@ The architecture was then fixed for every finding in the table.
      - signoff does not simulate PC's min_pulse_width for the domino cells, so nothing checked the value that Liberty states.
      - leaves a Liberty value unchecked
      - A bench runs each domino cell at the stated width, where it must work, and at 0.7 of it, where it must fail.
-     - The pulse-width bench at both corners. Not built yet.
+     - The pulse_width bench (benches/pulse_width.py) and the project's rows dr_and2_pulse_works and dr_and2_pulse_short_fails at both corners, which pass. The bench is a separate deck from the characteriser's and reads the value from each corner's library. At slow_1p08V_125C the cell still gives the right words at 0.7 of the width and fails only by the output rule of S3 (doc/liberty.rst).
    * - R7
      - The critical-charge hand check took the node capacitance from the extracted netlist, which holds wiring only, so it fell far below the simulated charge.
      - fails a correct study
@@ -52,7 +52,7 @@ The architecture was then fixed for every finding in the table.
      - A single legal expression over A and B served every domino cell, so signoff refused dr_ao21 (pins A1, A2 and B1) and its logic and arcs checks could not run.
      - blocks dr_ao21's checks
      - Each domino cell has a legal expression over its own pairs. dr_chk2 has none, because it must see the illegal code.
-     - signoff's logic and arcs checks on dr_ao21. The expressions come with the Verilog models and Liberty in a later issue, so this is not built yet.
+     - dr_and2 has its own legal expression over A and B in signoff/esdualrail.toml, and signoff's logic and arcs checks pass on it at both corners. dr_ao21 is not built yet, so its expression over A1, A2 and B1 is not written yet.
    * - R9
      - With the carry-in tied inside the block, only 256 of the 512 words were reachable, one branch of the first dr_ao21 never conducted, and slices could not be chained.
      - costs later
@@ -67,7 +67,7 @@ The architecture was then fixed for every finding in the table.
      - The time budget overran its target with nothing set aside for setup and tests. Characterisation alone needed about 83 CPU-minutes, and smaller tables on 2-core machines would have broken the rebuilt check between machines.
      - blocks CI on 2 cores
      - The budget is kept in CPU-minutes with a total of 90. Table sizes are fixed in the source.
-     - Characterisation is not built yet. The CI time of each landing is read from the CI log, and no measurement is recorded yet.
+     - The table axes and the bisection step count are constants in esdualrail/characterise.py. The builder records its ngspice CPU time in build/lib/characterisation.txt: dr_and2 took 4.56 CPU-minutes at both corners in the run that wrote the committed libraries (doc/liberty.rst). The CI time of each landing is read from the CI log.
    * - R12
      - A decap that alone holds one precharge edge of 16 cells within 5 percent needs about 2.4 pF (some 870 um2), more than the cells it serves, and the block had only one.
      - costs a lot later
@@ -107,7 +107,7 @@ A second reading of the plan and the specification gave five more cases. Each wa
      - A min_pulse_width taken from the dynamic nodes alone leaves a heavily loaded output high when PC rises, so the next stage evaluates on a stale rail.
      - breaks a Liberty constraint
      - The width is the time until both nodes are restored and both outputs are below 10 percent of VDD, at the largest load and the slowest PC slew, and the bench checks it with a following domino cell. The precharge_restore bench shows the gap on dr_and2 with 300 fF on each rail: the node is back at 90 percent of VDD 125 ps (typ) and 194 ps (slow) after PC falls, while X_T needs 1491 ps and 1920 ps to fall to 10 percent.
-     - The precharge_restore bench reports the two times at both corners. The Liberty builder and the pulse-width bench are not built yet (signoff/pending).
+     - min_pulse_width_low is characterised by this rule with 0.3 pF on both outputs, the fastest and slowest PC slews and a following dr_and2 (doc/liberty.rst). The pulse_width bench checks the stated value at both corners. The precharge_restore bench still reports the two times.
    * - S4
      - A Metal1 rail fed at both ends droops by only a few mV for one precharge edge of 16 cells, so the droop row passes with no decap and nothing sizes the tile from the current peak.
      - leaves a cell unsized

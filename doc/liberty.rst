@@ -1,0 +1,103 @@
+Liberty and Verilog views
+=========================
+
+Every domino cell is characterised with the project's own ngspice runs on the netlist that ``signoff extract`` writes (build/extracted/NAME.spice), at each corner of the locked limits, with the same model sections that signoff loads there. ``make liberty`` writes one library for each corner, and ``make verilog`` adds the specify block to each Verilog model. ``make views`` copies both over the committed views in lib/ and verilog/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Library
+     - Models
+   * - typ_1p20V_25C
+     - lib/esdualrail_typ_1p20V_25C.lib
+     - mos_tt, res_typ, cap_typ, 1.2 V, 25 C
+   * - slow_1p08V_125C
+     - lib/esdualrail_slow_1p08V_125C.lib
+     - mos_ss, res_wcs, cap_wcs, 1.08 V, 125 C
+
+Units and thresholds are the kit's (1 ns, 1 pF, 1 pW, delays at 50 percent, slews from 20 to 80 percent), so that OpenSTA can time esdualrail and sg13g2_stdcell cells in one design. Input edges are straight ramps.
+
+Tables
+------
+
+Every table is 5 by 5, with input slews of 0.0186, 0.174, 0.6408, 1.263 and 2.5074 ns and loads of 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. These are points of the kit's own index, so the tables span the kit's range. They are fixed in esdualrail/characterise.py and never depend on the machine. Both outputs carry the table's load in every run, and max_capacitance is 0.3 pF.
+
+Arcs
+----
+
+PC is the clock pin (clock : true). Each output has positive-unate combinational arcs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Tables
+     - Event
+   * - PC to X_T, PC to X_F
+     - cell_rise, rise_transition, cell_fall, fall_transition
+     - rise: evaluation with the inputs already valid. Fall: precharge.
+   * - each data rail to the output it can raise
+     - cell_rise, rise_transition
+     - the last input rail arrives while PC is high
+
+A data rail never makes an output fall, because inputs only rise while PC is high, so data arcs have no fall tables. For dr_and2, X_T = PC & A_T & B_T and X_F = PC & (A_F | B_F).
+
+Each arc is run in every legal side state that its function allows, and the table holds the slowest side state's delay and the largest output slew of those states. For dr_and2 the clock arc to X_F has five side states, and the arcs from A_F and B_F have two each. In a run, PC rises with the inputs already set for a clock arc. For a data arc, PC rises first (50 ps slew) and the rail arrives 1 ns later. The other inputs return to the spacer during the next precharge.
+
+Power, capacitance and leakage
+------------------------------
+
+Energy is taken from the cell's own VDD source in each run, less the standing current at the end of the window.
+
+* The output's internal power from PC is the evaluation energy less the load's C V squared (rise_power) and the precharge energy (fall_power), averaged over the side states. Their sum is what the supply gives over a whole cycle less C V squared, which is the definition that signoff's arcs check uses.
+* A data arc's rise_power is its evaluation energy less C V squared.
+* PC's own internal power is the energy of a clock cycle with every input at the spacer, so that no output switches.
+* Pin capacitance is the charge that the input's source delivers over the swing, averaged over the pin's rising and falling edges in every run, at the fastest slew and the lightest load.
+* Leakage is the supply power of a DC operating point in each of the 18 legal static states (PC low or high, each pair at the spacer, 0 or 1). cell_leakage_power is their mean.
+
+Note that leakage depends strongly on PC. With PC low, dr_and2 leaks about 170 to 185 pW at typ_1p20V_25C. With PC high and a dynamic node floating, the node settles near 0.8 V (as the retention bench also shows) and the output inverter then draws about 2 uA (2.4 uW). If you stop the clock for long, stop it with PC low.
+
+Precharge pulse width
+---------------------
+
+PC carries min_pulse_width_low, the shortest low pulse after which the cell has restored itself for the next word. A pulse of width W (PC's 50 percent fall to its 50 percent rise) works when all of these hold:
+
+* at PC's rise, both dynamic nodes are at least 0.9 VDD and both outputs at most 0.1 VDD,
+* at the end of the next evaluation, the cell and a second dr_and2 driven by it show the next word, with the right rail at least 0.9 VDD and the other at most 0.1 VDD,
+* the wrong rail of either cell stays below 0.5 VDD after PC's rise.
+
+The outputs carry 0.3 pF and the following cell, PC has the fastest and the slowest table slew, and both word orders (1 then 0, 0 then 1) are run. The width is found by bisection between 0 and 8 ns in 10 steps (about 8 ps), after a first run at 8 ns that must work. The stated value is the working end of the last bracket plus 5 percent, rounded up to 1 ps, so that a rerun of the same definition in another deck still works.
+
+signoff does not simulate min_pulse_width_low. The project's pulse_width bench (benches/pulse_width.py) therefore reads the stated value from each corner's library and runs its own deck with it and with 0.7 of it. The project's rows dr_and2_pulse_works and dr_and2_pulse_short_fails need the first to work and the second to fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - min_pulse_width_low
+     - Output at PC's rise, stated width
+     - Output at PC's rise, 0.7 of it
+     - Words right at 0.7 of it
+   * - typ_1p20V_25C
+     - 2.224 ns
+     - 0.060 V
+     - 1.200 V
+     - no
+   * - slow_1p08V_125C
+     - 3.306 ns
+     - 0.081 V
+     - 0.459 V
+     - yes
+
+These figures come from the pulse_width bench of ``signoff run --only spec`` on the libraries that the builder wrote in the run named in the closing section. The heavily loaded output's fall sets the width at both corners, as the second review (case S3) expected. At slow_1p08V_125C the two cells still give the right words at 0.7 of the width, because an output at 0.46 V stays below the following cell's threshold, so there the stated width is set by the 0.1 VDD output rule rather than by a wrong word.
+
+Verilog models
+--------------
+
+verilog/NAME.v holds the function, written by hand from the thesis's formulas (Evaluation of Error-Detectable Dual-Rail Domino Circuits, section 1.3). PC low forces both outputs to 0. The specify block between the two marker comments is written by esdualrail.verilog from the typical library, one path for each Liberty arc, with every delay taken at the table's second slew (0.174 ns) and second load (0.0234 pF). Edit the function in verilog/NAME.v and run ``make verilog views`` to refresh the block.
+
+Run time
+--------
+
+The builder runs one ngspice process for each side state and slew, with one thread, each in its own folder under build/characterise/CORNER/CELL/, on as many workers as the machine has cores. It writes build/lib/characterisation.txt with the number of runs and the CPU time of ngspice for each cell and corner. In the run on this machine that wrote the committed libraries, dr_and2 took 154 runs and 4.56 CPU-minutes at both corners, against the plan's 30 CPU-minutes for every cell at both corners.

@@ -11,11 +11,13 @@ Cells are double-height row cells, 7.56 um tall on their own 0.48 um site (DualR
 | dr_and2 | X = A & B, one footed DCVSL stage, PC is the precharge clock | 12 |
 | dr_tap | guard-ringed substrate and well tap | 3 |
 
-The other cells of the plan, the Liberty and Verilog views, the benches and the demonstrator block are listed in signoff/pending until they are built.
+Each cell has a schematic (netlists/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). The other cells of the plan, the datasheets, most benches and the demonstrator block are listed in signoff/pending until they are built.
 
 ## Using the cells
 
-A pair is written (X_F, X_T): (0,0) is the spacer, (1,0) is 0, (0,1) is 1 and (1,1) is illegal. While PC is low, every cell precharges and its outputs show the spacer. While PC is high, exactly one rail of each output rises once the inputs are valid, and inputs may only rise. The cells have no keeper, so PC may stay high for at most 400 us.
+A pair is written (X_F, X_T): (0,0) is the spacer, (1,0) is 0, (0,1) is 1 and (1,1) is illegal. While PC is low, every cell precharges and its outputs show the spacer. While PC is high, exactly one rail of each output rises once the inputs are valid, and inputs may only rise. The cells have no keeper, so PC may stay high for at most 400 us. Stop the clock with PC low, because a cell held in evaluation draws microamperes once its floating node has drifted (doc/liberty.rst).
+
+PC is the clock pin in Liberty. Its low pulse must be at least min_pulse_width_low, which covers the fall of an output loaded with 0.3 pF (2.224 ns for dr_and2 at typ_1p20V_25C).
 
 Capture a word by sampling both rails of every pair, DONE and ERR at the end of a fixed evaluation time that covers the slowest data and checker path. Never capture on DONE's rise, because a strike on the last pair can show the other valid code before the true rail and ERR arrive.
 
@@ -24,26 +26,29 @@ Capture a word by sampling both rails of every pair, DONE and ERR at the end of 
 On a fresh machine, from the repository root:
 
 ```
-make        # the library: rule table, layouts, GDS, LEF and schematics under build/
+make        # the library: rule table, layouts, GDS, LEF, schematics, extraction, Liberty and Verilog under build/
 make test   # the build, the pytest tests, then signoff run
 ```
 
-`make` writes only under build/. The committed views (netlists/ and lef/) are copied from build/ with `make views`, which you run before a commit. CI never runs it, so a view that was not refreshed fails signoff's rebuilt check.
+`make` writes only under build/. The committed views (netlists/, lef/, lib/ and verilog/) are copied from build/ with `make views`, which you run before a commit. CI never runs it, so a view that was not refreshed fails signoff's rebuilt check.
 
 | Target | Writes |
 |---|---|
 | rules | build/rules.json, the kit's rule values and layer map |
 | layout | build/magic/NAME.tcl and .mag, build/gds/NAME.gds, build/lef/NAME.lef and the site LEF |
 | netlists | build/netlists/NAME.spice, the schematic written from the cell file |
+| extract | build/extracted/NAME.spice, by `signoff extract` |
+| liberty | build/lib/esdualrail_CORNER.lib and build/lib/characterisation.txt, from ngspice runs on the extracted netlists |
+| verilog | build/verilog/NAME.v, the model with its specify block from the typical library |
 
 ## Tools
 
-The build needs Python 3.11 with venv, Magic 8.3, KLayout with its Python module, netgen, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `make` installs numpy, scipy and pytest into .venv from requirements.txt. `.ci/run` installs make and python3-venv when they are missing and calls `make test`.
+The build needs Python 3.11 with venv, Magic 8.3, KLayout with its Python module, netgen, ngspice 45, Icarus Verilog, patch and the IHP SG13G2 kit under `$PDK_ROOT`. `make` installs numpy, scipy and pytest into .venv from requirements.txt. `.ci/run` installs make, patch and python3-venv when they are missing and calls `make test`.
 
-Sign-off is the machine's `signoff` command, configured in signoff/esdualrail.toml. The specification's limits are the locked copy signoff/esdualrail.limits.toml, which is never edited. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and CI accepts it while the library is under construction. Test cases that fail are listed in tests/misses.txt.
+Sign-off is the machine's `signoff` command, which the project needs and does not carry. It is configured in signoff/esdualrail.toml. The specification's limits are the locked copy signoff/esdualrail.limits.toml, which is never edited. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and CI accepts it while the library is under construction. Test cases that fail are listed in tests/misses.txt.
 
 ## Layout sources
 
 Each cell has a cell file (esdualrail/cells/NAME.py) with its ports, function and ordered stacks, and a layout source (esdualrail/layouts/NAME.py). The netlist writer reads only the cell file. The layout source places and wires the devices with its own geometry, drawn from the kit's rule values and the template in esdualrail/template.py, and the Tcl writer turns it into a Magic script that Magic runs in batch. A wiring fault in the layout source therefore shows in LVS.
 
-The design review of the plan and its follow-up are kept in doc/design_review.rst.
+The Liberty builder (esdualrail/liberty.py and esdualrail/characterise.py) and the Verilog models are described in doc/liberty.rst. The design review of the plan and its follow-up are kept in doc/design_review.rst.
