@@ -90,7 +90,7 @@ signoff does not simulate min_pulse_width_low. The project's pulse_width bench (
      - 0.459 V
      - yes
 
-These figures come from the pulse_width bench of ``signoff run --only spec`` on the libraries that the builder wrote in the run named in the closing section. The heavily loaded output's fall sets the width at both corners, as the second review (case S3) expected. At slow_1p08V_125C the two cells still give the right words at 0.7 of the width, because an output at 0.46 V stays below the following cell's threshold, so there the stated width is set by the 0.1 VDD output rule rather than by a wrong word.
+These figures come from the pulse_width bench in the ``signoff run`` of .ci/run on a clean clone of the commit that added this document (build/signoff/esdualrail/spec/pulse_width/CORNER/command.log). The heavily loaded output's fall sets the width at both corners, as the second review (case S3) expected. At slow_1p08V_125C the two cells still give the right words at 0.7 of the width, because an output at 0.46 V stays below the following cell's threshold, so there the stated width is set by the 0.1 VDD output rule rather than by a wrong word.
 
 Verilog models
 --------------
@@ -100,4 +100,4 @@ verilog/NAME.v holds the function, written by hand from the thesis's formulas (E
 Run time
 --------
 
-The builder runs one ngspice process for each side state and slew, with one thread, each in its own folder under build/characterise/CORNER/CELL/, on as many workers as the machine has cores. It writes build/lib/characterisation.txt with the number of runs and the CPU time of ngspice for each cell and corner. In the run on this machine that wrote the committed libraries, dr_and2 took 154 runs and 4.56 CPU-minutes at both corners, against the plan's 30 CPU-minutes for every cell at both corners.
+The builder runs one ngspice process for each side state and slew, with one thread, each in its own folder under build/characterise/CORNER/CELL/, on as many workers as the machine has cores. It writes build/lib/characterisation.txt with the number of runs and the CPU time of ngspice for each cell and corner. In the run that wrote the committed libraries, dr_and2 took 154 runs and 4.56 CPU-minutes at both corners, and the .ci/run on a clean clone measured 4.63 CPU-minutes. The plan allows 30 CPU-minutes for every cell at both corners, so cells with more side states than dr_and2 will need cheaper runs to stay within it.
