@@ -1,12 +1,12 @@
 # Corners and device model sections
 
-import os
 import tomllib
 from dataclasses import dataclass
-from pathlib import Path
+
+from esdualrail import rules
 
 LIMITS = "signoff/esdualrail.limits.toml"
-KIT = "ihp-sg13g2"
+KIT = rules.KIT
 MODELS = "libs.tech/ngspice/models"
 OSDI = "libs.tech/ngspice/osdi"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -72,13 +72,10 @@ def typical(path=LIMITS):
 
 
 def kit_dir(pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise CornerError("PDK_ROOT is not set")
-    path = Path(root) / KIT
-    if not path.is_dir():
-        raise CornerError(f"{path}: kit folder not found")
-    return path
+    try:
+        return rules.kit_dir(pdk_root, KIT)
+    except rules.RuleError as error:
+        raise CornerError(str(error)) from None
 
 
 def model_lines(corner, pdk_root=None):

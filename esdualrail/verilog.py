@@ -28,15 +28,9 @@ def number(value):
 
 def read_lib(path):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise VerilogError(f"{path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise VerilogError(f"{path}: not a text file") from None
-    try:
-        return libfile.read_text(text)
+        return libfile.read(path)
     except libfile.LibertyError as error:
-        raise VerilogError(f"{path}: {error}") from None
+        raise VerilogError(str(error)) from None
 
 
 def grid_value(table, where):
