@@ -437,12 +437,6 @@ def characterise(jobs, folder, workers=None):
 
 # Tables
 
-def grid(points, pick):
-    """A 5 by 5 list (slews by loads) of pick(point) over the instances."""
-    values = [pick(point) for point in points]
-    return [values[row * len(LOADS):(row + 1) * len(LOADS)] for row in range(len(SLEWS))]
-
-
 def slowest_tables(result, arc, edge):
     """(delay table, transition table) of an arc: the slowest side state's delay and the largest slew."""
     names = arc_trials(result, arc)

@@ -83,18 +83,11 @@ def liberty_function(expression):
     return "(" + re.sub(r"\s+", "", expression) + ")"
 
 
-def legal_expression(cell):
-    return " & ".join(f"!({true} & {false})" for true, false in cell.PAIRS)
-
-
 @dataclass(frozen=True)
 class Arc:
     output: str
     related: str
     states: tuple  # each a tuple of (pin, level) for every data rail
-
-    def levels(self, state):
-        return dict(state)
 
 
 def data_rails(cell):
