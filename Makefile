@@ -4,9 +4,11 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 CONFIG := signoff/esdualrail.toml
 
-.PHONY: all setup rules layout netlists extract liberty verilog views test clean
+KIT_CELLS := sg13g2_and2_1 sg13g2_xor2_1 sg13g2_a21o_1 sg13g2_inv_1
 
-all: setup rules layout netlists extract liberty verilog
+.PHONY: all setup rules layout netlists extract hardening liberty verilog views test clean
+
+all: setup rules layout netlists extract hardening liberty verilog
 
 setup: .venv/ready
 
@@ -24,9 +26,16 @@ layout: rules
 netlists: setup
 	$(PYTHON) -m esdualrail.netlist --out $(BUILD)/netlists
 
-# extract every cell as signoff simulates it, from the built GDS and the committed schematics
+# extract every cell as signoff simulates it, from the built GDS and the committed schematics,
+# and the kit cells that the thesis bench runs beside them
 extract: layout netlists
 	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(KIT_CELLS)
+
+# check the project's hardening rules on every built GDS
+hardening: layout
+	klayout -b -r esdualrail/hardening.py -rd library=$(BUILD)/gds | tee $(BUILD)/hardening.out
+	@grep -qx 'violations = 0' $(BUILD)/hardening.out
 
 liberty: extract
 	$(PYTHON) -m esdualrail.liberty --extracted $(BUILD)/extracted --out $(BUILD)/lib --work $(BUILD)/characterise

@@ -1,21 +1,27 @@
-# dr_and2 PC pulse width bench
+# PC pulse width bench
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from esdualrail import libfile  # noqa: E402
+from decks import BenchError, measures, setting, simulate  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "pulse_width.sp"
 CELL = "dr_and2"
+
+# Pins of the first and the following stage after PC; each stage passes the word on
+INSTANCES = {
+    "dr_and2": ("t f t f x_t x_f", "x_t x_f vdd 0 y_t y_f"),
+    "dr_xor2": ("t f 0 vdd x_t x_f", "x_t x_f 0 vdd y_t y_f"),
+}
 PIN = "PC"
 SLEWS = {"fast": 0.0186, "slow": 2.5074}
 SHORT = 0.7
@@ -29,12 +35,7 @@ RIGHT_MIN = 0.9
 WRONG_MAX = 0.1
 PEAK_MAX = 0.5
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|failed|aborted|timestep too small|singular matrix|"
-                   r"undefined parameter|could not find|unable to open|no such command", re.IGNORECASE | re.MULTILINE)
 
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass
@@ -46,24 +47,29 @@ class Verdict:
     peak: float
 
 
-def stated_width(path):
-    """min_pulse_width_low of dr_and2's PC in ns."""
+def stated_width(path, cell=CELL):
+    """min_pulse_width_low of the cell's PC in ns."""
     try:
         lib = libfile.read(path)
-        width = lib.one("cell", CELL).one("pin", PIN).numbers("min_pulse_width_low")
+        width = lib.one("cell", cell).one("pin", PIN).numbers("min_pulse_width_low")
     except libfile.LibertyError as error:
         raise BenchError(f"{path}: {error}") from None
     if lib.attributes.get("time_unit", "1ns") != "1ns":
         raise BenchError(f"{path}: time_unit is {lib.attributes['time_unit']}, not 1ns")
     if not math.isfinite(width) or width <= 0:
-        raise BenchError(f"{path}: min_pulse_width_low of {CELL} {PIN} is {width}")
+        raise BenchError(f"{path}: min_pulse_width_low of {cell} {PIN} is {width}")
     return width
 
 
-def deck(template, header, netlist, width, slew):
-    """The template's text with its includes, width and slew set; times in ns."""
+def deck(template, header, netlist, width, slew, cell=CELL):
+    """The template's text with its includes, stages, width and slew set; times in ns."""
+    if cell not in INSTANCES:
+        raise BenchError(f"no stage wiring for {cell}")
+    first, second = INSTANCES[cell]
     settings = {r"\.include header\.spice": f'.include "{header}"',
                 rf"\.include {CELL}\.spice": f'.include "{netlist}"',
+                r"X1 pc .*": f"X1 pc {first} vdd 0 {cell}",
+                r"X2 pc .*": f"X2 pc {second} vdd 0 {cell}",
                 r"\.param width=\S+": f".param width={width:.6g}n",
                 r"\.param slew=\S+": f".param slew={slew:.6g}n"}
     for pattern, line in settings.items():
@@ -73,42 +79,6 @@ def deck(template, header, netlist, width, slew):
     return template
 
 
-def simulate(text, folder, stem):
-    """Run one deck with ngspice in batch mode and return its log."""
-    (folder / f"{stem}.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        process = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, env=environment,
-                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    (folder / f"{stem}.log").write_text(process.stdout)
-    if process.returncode != 0:
-        raise BenchError(f"ngspice on {folder / stem}.sp exited with {process.returncode}")
-    if bad := [line.strip() for line in process.stdout.splitlines() if ERROR.search(line)]:
-        raise BenchError(f"ngspice on {folder / stem}.sp: " + "; ".join(bad[:3]))
-    return process.stdout
-
-
-def measures(log, names):
-    """{name: value} of the measures that ngspice printed; each name must be there exactly once."""
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
-        if not match or match[1].lower() not in names:
-            continue
-        name = match[1].lower()
-        if name in found:
-            raise BenchError(f"ngspice printed {name} twice")
-        try:
-            found[name] = float(match[2])
-        except ValueError:
-            raise BenchError(f"ngspice printed {name} = {match[2]}, which is no number") from None
-        if not math.isfinite(found[name]):
-            raise BenchError(f"ngspice printed {name} = {match[2]}")
-    if missing := [name for name in names if name not in found]:
-        raise BenchError(f"ngspice printed no value for {', '.join(missing)}")
-    return found
 
 
 def instances(values):
@@ -129,14 +99,8 @@ def judge(runs, vdd):
     return Verdict(precharged and right, right, node, output, peak)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
-
-def run(label, width, vdd, header, netlist, folder):
+def run(label, width, vdd, header, netlist, folder, cell=CELL):
     """Simulate both slews at one width and judge every instance."""
     template = TEMPLATE.read_text()
     names = [f"{quantity}_{order}" for order in ORDERS for quantity in QUANTITIES]
@@ -144,38 +108,28 @@ def run(label, width, vdd, header, netlist, folder):
     for speed, slew in SLEWS.items():
         print(f"simulating the {label} width, {width:.4g} ns, at the {speed} slew ({slew:g} ns)",
               file=sys.stderr, flush=True)
-        log = simulate(deck(template, header, netlist, width, slew), folder, f"{label}_{speed}")
+        log, _ = simulate(deck(template, header, netlist, width, slew, cell), folder, f"{label}_{speed}")
         runs += instances(measures(log, names))
     return judge(runs, vdd)
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Check the PC pulse width that Liberty states for dr_and2.")
+    parser = argparse.ArgumentParser(description="Check the PC pulse width that Liberty states for a domino cell.")
     parser.add_argument("--lib", help="Liberty file (default lib/esdualrail_$SIGNOFF_CORNER.lib)")
+    parser.add_argument("--cell", default=CELL, help=f"domino cell, one of {', '.join(INSTANCES)} (default {CELL})")
     options = parser.parse_args(arguments)
 
     try:
-        corner = environment("SIGNOFF_CORNER")
-        try:
-            vdd = float(environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise BenchError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}") from None
-        header = Path(environment("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        folder = Path(environment("SIGNOFF_DIR")).resolve()
-        for path in (header, netlist):
-            if not path.is_file():
-                raise BenchError(f"{path}: no such file")
-        folder.mkdir(parents=True, exist_ok=True)
+        corner, vdd, header, netlist, folder = setting()
 
         # Read the stated width
         lib = Path(options.lib or ROOT / "lib" / f"esdualrail_{corner}.lib")
-        width = stated_width(lib)
+        width = stated_width(lib, options.cell)
         print(f"{lib} states {width:g} ns at {corner}", file=sys.stderr, flush=True)
 
         # Simulate the stated and the short width
-        stated = run("stated", width, vdd, header, netlist, folder)
-        short = run("short", SHORT * width, vdd, header, netlist, folder)
+        stated = run("stated", width, vdd, header, netlist, folder, options.cell)
+        short = run("short", SHORT * width, vdd, header, netlist, folder, options.cell)
     except BenchError as error:
         print(f"pulse_width: {error}", file=sys.stderr)
         return 1

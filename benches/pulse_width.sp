@@ -1,7 +1,8 @@
-dr_and2 precharge pulse width on PC
-* Two dr_and2 stages in a row evaluate one word, precharge for a PC low pulse
-* of the given width, then evaluate the other word. benches/pulse_width.py
-* sets the includes, width and slew, and judges the measures.
+Domino cell precharge pulse width on PC
+* Two stages of one domino cell in a row evaluate one word, precharge for a PC
+* low pulse of the given width, then evaluate the other word. The stages here
+* are dr_and2's; benches/pulse_width.py sets the cell, the stage lines, the
+* includes, width and slew, and judges the measures.
 .include header.spice
 .include dr_and2.spice
 .param width=1n

@@ -22,17 +22,17 @@ The architecture was then fixed for every finding in the table.
      - DR.D1 counted the precharge PMOS drains, which sat 0.72 to 1.20 um apart in the shared NWell band. Every clean cell failed the project's own check, and the planted spacing fault could not show.
      - blocks the hardening check
      - The true node's precharge PMOS is placed at Activ y = 2.06 to 2.56 um and the false node's at 5.00 to 5.50 um (esdualrail/template.py). DR.D1 still covers every diffusion.
-     - dr_and2 is drawn with the two bands, so its closest dynamic-node diffusions are 2.44 um apart (doc/template.rst). The hardening check that would pass on clean cells and fail on the planted spacing fault is not built yet.
+     - The hardening check (esdualrail/hardening.py) in ``make hardening`` and in the hardening bench of ``signoff run``, whose row hardening_violations holds the count at 0. It passes on dr_and2, dr_xor2 and dr_tap, whose closest dynamic-node diffusions are the two precharge drains, 2.44 um apart. The planted fault dynamic_nodes_too_close draws the false node's precharge PMOS 0.6 um nearer the VDD rail in a copy, 1.84 um from the true node's, and the row fails on it. tests/test_hardening.py runs the check on cases at 1.99 and 2.00 um.
    * - R3
      - A guard ring between the VSS tap and the NWell edge leaves gate room only from about y = 0.48 to 0.88 um (NW.f, pSD.j), so a 0.74 um tree NMOS cannot be one finger inside it.
      - blocks the layout
-     - Tree devices inside a ring are fingers of at most 0.40 um, with their poly contacts in the ring beside the tree strip. In dr_and2 each tree device is one 0.40 um finger, because a second finger of the same gate has no way out of the ring in poly, and the foot sits outside the ring. dr_and2 is 12 sites (43.5 um2).
-     - The drc and lvs checks of ``signoff run`` on dr_and2, which pass in CI. The stretch area row of 27.2 um2 is printed as missed. The hardening check on the ring is not built yet.
+     - Tree devices inside a ring are single fingers of at most 0.40 um, with their poly contacts in the ring beside each strip. The placer divides the ring into slots of at most two gates, and the foot's fingers sit outside the rings. dr_and2 is 12 sites (43.5 um2) and dr_xor2 19 sites (68.9 um2).
+     - The drc and lvs checks of ``signoff run`` on dr_and2 and dr_xor2, and DR.G1 of the hardening check. The stretch area rows are printed as missed. tests/test_layout.py draws a three-gate and a four-gate tree from tests/cases and fails a tree device of 0.41 um.
    * - R4
      - The netlist writer and the layout source chose their series order independently. netgen does not permute series devices, so LVS failed on a correct cell.
      - costs a respin of every stacked cell
      - Each cell file lists its stacks in order from the dynamic node to the foot, with finger counts. The netlist writer and the layout source both read that order, and the schematic is still never derived from the layout.
-     - The lvs check of ``signoff run`` on dr_and2, which passes in CI, and the planted fault foot_contact_removed, which lvs catches. The planted input-swap fault on dr_ao21 is not built yet.
+     - The lvs check of ``signoff run`` on dr_and2 and dr_xor2, and the planted fault foot_contact_removed, which lvs catches. The planted input-swap fault on dr_ao21 is not built yet.
    * - R5
      - The hand value for the precharge-evaluate period summed the PC-to-output delays and a pulse width. With a 50 percent duty cycle the period is about twice the evaluate ripple, so a bench that reported half the period would have agreed.
      - breaks a cross-check
@@ -97,7 +97,7 @@ A second reading of the plan and the specification gave five more cases. Each wa
      - The plan's leakage check used a node behind two off transistors, but in evaluation the foot is on and the false node of dr_and2 leaks through A_F and B_F in parallel. Nothing stated how long PC may stay high.
      - leaves a limit unstated
      - The cells keep no keeper. With PC held high for 400 us and every input at the spacer, the false node settles at 0.80 V (typ_1p20V_25C) and 0.84 V (slow_1p08V_125C), where the precharge PMOS's own leakage holds it, and the outputs stay below 0.3 percent of VDD. The datasheet limit is 400 us of PC high (doc/template.rst). The fast corner needs the same bench when it is added.
-     - The retention bench and the project's row dr_and2_retention (outputs at most 10 percent of VDD) at both corners.
+     - The retention bench and the project's rows dr_and2_retention and dr_xor2_retention (outputs at most 10 percent of VDD) at both corners, with A_T high and every other input low.
    * - S2
      - A receiver that captures the word on DONE's rise can take a valid but wrong word when a strike on the last pair's node shows the other code before the true rail arrives, with ERR still low.
      - passes a wrong word silently
@@ -117,9 +117,45 @@ A second reading of the plan and the specification gave five more cases. Each wa
      - The energy rows divide the domino cell's energy per cycle by the kit cell's energy per transition, but a full cycle of a kit cell holds a rise and a fall, so a bench that takes both over one cycle halves every ratio.
      - halves a reported figure
      - The kit cell's full-cycle energy is divided by its two output transitions before the ratio is formed, and a test with known energies checks that factor.
-     - Not built yet (signoff/pending).
+     - The thesis bench (benches/thesis.py) and its tests test_kit_energy_is_half_its_cycle, test_known_ratios and test_switch_energies in tests/test_thesis.py, which fail for a divisor of 1 or 4.
 
 Later reviews
 -------------
 
-If your work changes the architecture, it gets the same kind of review, and its rows are added here.
+Work that changes the architecture gets the same kind of review, and its rows are added here.
+
+A narrowed NWell band (withdrawn)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the first dr_and2 was drawn, the template was proposed with its NWell band narrowed to y = 2.44 to 5.12 um, so that the guard rings could hold 1.0 um tree fingers. The proposal was withdrawn, and the template keeps the kit's band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With 1.0 um trees and PC held high at the spacer, the false node of dr_and2 settles at 0.41 V (typ) and 0.27 V (slow), and X_F passes 10 percent of VDD after about 101 us (typ) and 13 us (slow). With A_T high alone, a 1.0 um B_T pulls the true node to 0.57 V and X_T rises. Wide trees buy speed only by breaking retention.
+     - blocks a requirement
+     - The band change is withdrawn. Trees stay at 0.40 um, and the speed comes from a wider foot in fingers and an output inverter skewed toward its rising edge. The retention row is unchanged.
+     - The retention bench (benches/retention.sp) with A_T high and every other input low, on every resized cell at both corners: rows dr_and2_retention and dr_xor2_retention of ``signoff run``.
+   * - L2
+     - The proposed PMOS band left 0.18 um of pSD beyond a gate (pSD.i asks 0.30) and a poly end 0.03 um from the ntap (Gat.d asks 0.07).
+     - costs a respin
+     - Withdrawn with L1. Any later band change has a largest PMOS finger of 0.55 um there.
+     - Not applicable, because the band is unchanged.
+   * - L3
+     - Several kit cells reach further past their side edges than the three that the abutment check laid: NWell by 0.30 um (sg13g2_slgcp_1, sg13g2_dlhq_1) and 0.29 um (sg13g2_o21ai_1), and pSD by 0.16 to 0.30 um (sg13g2_decap_4, sg13g2_ebufn_2). A keep-out sized for 0.24 um passes the check and fails in a user's block.
+     - costs later
+     - The locked abutment list now holds these five kit cells as well.
+     - The abutment check of every ``signoff run``, which lays all eight locked kit neighbours beside dr_and2, dr_xor2 and dr_tap and passes. The block's filler list must include sg13g2_decap_4 when the block is built.
+   * - L4
+     - A two-site cell with the narrowed band between two kit cells leaves a 0.48 um NWell notch (NW.b asks 0.62).
+     - costs a respin of narrow cells
+     - Withdrawn with L1. Any cell narrower than 4 sites keeps the kit's band.
+     - The abutment check on dr_tap (3 sites, the kit's band), and on the narrow core cells when they are drawn.
+

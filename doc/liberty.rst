@@ -69,28 +69,98 @@ PC carries min_pulse_width_low, the shortest low pulse after which the cell has 
 
 The outputs carry 0.3 pF and the following cell, PC has the fastest and the slowest table slew, and both word orders (1 then 0, 0 then 1) are run. The width is found by bisection between 0 and 8 ns in 10 steps (about 8 ps), after a first run at 8 ns that must work. The stated value is the working end of the last bracket plus 5 percent, rounded up to 1 ps, so that a rerun of the same definition in another deck still works.
 
-signoff does not simulate min_pulse_width_low. The project's pulse_width bench (benches/pulse_width.py) therefore reads the stated value from each corner's library and runs its own deck with it and with 0.7 of it. The project's rows dr_and2_pulse_works and dr_and2_pulse_short_fails need the first to work and the second to fail.
+signoff does not simulate min_pulse_width_low. The project's pulse_width benches (benches/pulse_width.py, once with dr_and2 and once with dr_xor2) therefore read the stated value from each corner's library and run their own deck with it and with 0.7 of it. The project's rows dr_and2_pulse_works, dr_and2_pulse_short_fails, dr_xor2_pulse_works and dr_xor2_pulse_short_fails need the first to work and the second to fail.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Cell
+     - Corner
      - min_pulse_width_low
      - Output at PC's rise, stated width
      - Output at PC's rise, 0.7 of it
      - Words right at 0.7 of it
-   * - typ_1p20V_25C
-     - 2.224 ns
-     - 0.060 V
-     - 1.200 V
-     - no
-   * - slow_1p08V_125C
-     - 3.306 ns
+   * - dr_and2
+     - typ_1p20V_25C
+     - 3.249 ns
+     - 0.093 V
+     - 0.368 V
+     - yes
+   * - dr_and2
+     - slow_1p08V_125C
+     - 5.472 ns
+     - 0.083 V
+     - 0.320 V
+     - yes
+   * - dr_xor2
+     - typ_1p20V_25C
+     - 3.413 ns
+     - 0.090 V
+     - 0.375 V
+     - yes
+   * - dr_xor2
+     - slow_1p08V_125C
+     - 5.669 ns
      - 0.081 V
-     - 0.459 V
+     - 0.325 V
      - yes
 
-These figures come from the pulse_width bench in the ``signoff run`` of .ci/run on a clean clone of the commit that added this document (build/signoff/esdualrail/spec/pulse_width/CORNER/command.log). The heavily loaded output's fall sets the width at both corners, as the second review (case S3) expected. At slow_1p08V_125C the two cells still give the right words at 0.7 of the width, because an output at 0.46 V stays below the following cell's threshold, so there the stated width is set by the 0.1 VDD output rule rather than by a wrong word.
+These figures come from the pulse_width and pulse_width_xor2 benches in the ``signoff run`` of .ci/run on a clean clone of this landing (build/signoff/esdualrail/spec/BENCH/CORNER/command.log). The heavily loaded output's fall sets the width at both corners, as the second review (case S3) expected. The resized cells pull that output down with a 0.40 um NMOS instead of 0.70 um, so the widths grew from the 2.224 ns and 3.306 ns of the first dr_and2. At 0.7 of the width both cells still give the right words, because an output at 0.37 V stays below the following cell's threshold, so the stated width is set by the 0.1 VDD output rule rather than by a wrong word.
+
+Thesis comparison
+-----------------
+
+The thesis bench (benches/thesis.py) repeats the comparison of the thesis (Evaluation of Error-Detectable Dual-Rail Domino Circuits, section 2.1) beside the kit's cells, both extracted by signoff extract. Six stages of one cell are chained, each with a fan-out of 4, and the 10 to 90 percent slew at the fifth stage's output drives the timed stage. Delay is 50 to 50 percent. For a domino cell it is the mean of its two evaluations (dr_and2: the series and the parallel tree; dr_xor2: the differing and the equal word), and for a kit cell the mean of the output's rise and fall. Energy is taken from the timed stage's own supply over one full cycle. The domino cell's figure is per cycle, and the kit cell's is its full-cycle energy over its two output transitions (second review, case S5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - Stretch row
+   * - dr_and2 delay, series and parallel
+     - 118.7 and 88.5 ps
+     - 197.2 and 145.4 ps
+     -
+   * - sg13g2_and2_1 delay, mean of rise and fall
+     - 95.1 ps
+     - 152.6 ps
+     -
+   * - and2_delay_ratio
+     - 1.089
+     - 1.123
+     - at most 0.8, missed
+   * - dr_and2 energy per cycle, sg13g2_and2_1 per transition
+     - 23.97 and 13.99 fJ
+     - 19.36 and 11.09 fJ
+     -
+   * - and2_energy_ratio
+     - 1.713
+     - 1.746
+     - at most 2.0, met
+   * - dr_xor2 delay, differing and equal word
+     - 193.6 and 172.4 ps
+     - 320.9 and 287.0 ps
+     -
+   * - sg13g2_xor2_1 delay, mean of rise and fall
+     - 192.0 ps
+     - 304.5 ps
+     -
+   * - xor2_delay_ratio
+     - 0.953
+     - 0.998
+     - at most 0.8, missed
+   * - dr_xor2 energy per cycle, sg13g2_xor2_1 per transition
+     - 38.87 and 18.40 fJ
+     - 31.10 and 14.40 fJ
+     -
+   * - xor2_energy_ratio
+     - 2.112
+     - 2.159
+     - at most 2.0, missed
+
+These figures come from the thesis bench in the ``signoff run`` of .ci/run on a clean clone of this landing (build/signoff/esdualrail/spec/thesis/CORNER/command.log). It took 43 CPU-seconds at each corner. tests/test_thesis.py compares the bench's dr_and2 data-arc delays with the typical library at the same slew and load (within 15 percent) and checks the factor of 2 on the kit cell's energy with known energies. dr_ao21 and sg13g2_a21o_1 are not in the bench yet, so the ao21 rows are printed as not measured.
 
 Verilog models
 --------------
@@ -100,4 +170,5 @@ verilog/NAME.v holds the function, written by hand from the thesis's formulas (E
 Run time
 --------
 
-The builder runs one ngspice process for each side state and slew, with one thread, each in its own folder under build/characterise/CORNER/CELL/, on as many workers as the machine has cores. It writes build/lib/characterisation.txt with the number of runs and the CPU time of ngspice for each cell and corner. In the run that wrote the committed libraries, dr_and2 took 154 runs and 4.56 CPU-minutes at both corners, and the .ci/run on a clean clone measured 4.63 CPU-minutes. The plan allows 30 CPU-minutes for every cell at both corners, so cells with more side states than dr_and2 will need cheaper runs to stay within it.
+The builder runs one ngspice process for each side state and slew, with one thread, each in its own folder under build/characterise/CORNER/CELL/, on as many workers as the machine has cores. It writes build/lib/characterisation.txt with the number of runs and the CPU time of ngspice for each cell and corner. In the ``make all`` that wrote the committed libraries, dr_and2 and dr_xor2 took 308 runs and 10.40 CPU-minutes at both corners (dr_xor2 5.8 of them). The plan allows 30 CPU-minutes for every cell at both corners.
+

@@ -49,51 +49,190 @@ These rules are the project's own and apply to every cell with a dynamic node. E
    * - DR.T1
      - Every cell has a ptap under each VSS rail and an ntap under the VDD rail.
 
-The script that checks these rules on every built GDS is not written yet and is listed in signoff/pending.
+esdualrail/hardening.py checks these rules on every built GDS. It runs under KLayout (``make hardening``, and the hardening bench of ``signoff run``), prints each violation with the cell, the rule and the place, and ends with the count, which the project's row hardening_violations holds at 0.
 
 Domino stage floorplan
 ----------------------
 
-Each half of a domino cell holds, from left to right, the output inverter, the guard ring around that half's tree and a column with the precharge PMOS. The true half lies below the VDD rail and the false half above it. The foot sits under the true precharge PMOS and shares its poly with it.
+Each half of a domino cell holds, from left to right, the output inverter, the guard ring around that half's tree and a column with the precharge PMOS. The true half lies below the VDD rail and the false half above it. The domino placer (esdualrail/layouts/domino.py) draws every domino cell from the ordered stacks of its cell file, so a layout source only calls it.
 
-The guard ring's bottom bar is the tap strip under the VSS rail, and its top bar ends at y = 1.51 um (NW.f). Gate room inside the ring is then y = 0.48 to 0.88 um (pSD.j), so tree devices are single fingers of at most 0.40 um. A gate cannot leave the ring in poly, so each tree strip carries two gates, the left one contacted in the gap beside the strip's left end and the right one beside its right end. Every net that leaves a ring climbs on a Metal2 jumper, and the ring keeps a Metal1 strap over its left and top bars. The right bar is left bare between its two contacts, where FOOT crosses it on Metal1.
+The guard ring's bottom bar is the tap strip under the VSS rail, and its top bar ends at y = 1.51 um (NW.f). Gate room inside the ring is then y = 0.48 to 0.88 um (pSD.j), so tree devices are single fingers of at most 0.40 um. A gate cannot leave the ring in poly over or under a strip, so the ring is divided into slots. Each slot has a gate contact at its left end and one at its right end, and between them one strip with two gates or two strips with one gate each. The left gate leaves over its strip to the left contact and the right gate leaves under its strip to the right contact. The ring grows in x by one slot for each pair of gates.
 
-Magic grows the ring's pSD across the 0.22 um gap to the PMOS band and, where a PMOS sits beside the ring, about 0.5 um beyond the ring. The inverter and foot NMOS next to the ring are therefore 0.70 um wide, so that their gates keep 0.30 um from that pSD.
+The placer searches every way of splitting a tree into strips and slots. Two devices share a strip where they share a net, and a strip's inner net gets a contact only where it joins a third device. A gate that drives a device in both trees must sit in the same column in both halves, because it runs straight across the VDD rail on Metal2. Among the arrangements that satisfy this, the placer takes the narrowest one whose rows and pins fit. A cell file that it cannot draw stops the build with a LayoutError that names the cell and the stack.
 
-The true precharge PMOS sits at Activ y = 2.06 to 2.56 um and the false one at 5.00 to 5.50 um, so the closest diffusions of the two dynamic nodes are 2.44 um apart. The tree diffusions are further apart still.
+Every net that leaves a ring climbs on a Metal2 jumper. Above each ring, Metal1 rows run at y = 1.725 um (the dynamic node), 2.115 um, 2.52 um and 2.94 um (FOOT and inner nodes). Input pins sit over the pin tracks at 2.52 and 2.94 um, either upright on one Metal2 track or flat across two, and every pin keeps two track crossings free of other Metal2. A pin shared by both halves is drawn in the lower half only.
 
-Sizes against the plan
-----------------------
+The foot's fingers are split between the halves, the first half in the lower column and the rest in the upper one, each under its half's precharge PMOS and sharing its poly. FOOT passes between the halves on one Metal2 column over the ring's right bar. In each half it crosses that bare bar on Metal1 under the ring's top strap to reach the foot.
+
+Magic grows the ring's pSD across the 0.22 um gap to the PMOS band and, where a PMOS sits beside the ring, about 0.5 um beyond the ring. The inverter NMOS and each foot finger next to the ring are therefore at most 0.70 um wide (FINGER_MAX_BESIDE_RING), so that their gates keep 0.30 um from that pSD.
+
+The precharge PMOS fits the band from Activ y = 2.06 um towards the VDD rail (2.06 to 2.56 um at most), and the false one is its mirror image (at most 5.00 to 5.50 um). The closest diffusions of the two dynamic nodes are therefore at least 2.44 um apart, which is the distance in the present cells with their 0.50 um precharge PMOS. The tree diffusions are further apart still.
+
+Sizes
+-----
+
+The trees stay at 0.40 um, which the retention row allows (review case L1). The foot, inverter and precharge widths of dr_and2 were chosen from runs of the thesis bench (benches/thesis.py) at typ_1p20V_25C. Each run drew dr_and2 with the row's sizes, extracted it with signoff extract and ran the bench's dr_and2 and sg13g2_and2_1 decks on it. For some rows the retention deck (benches/retention.sp, dr_and2 alone) was also run at slow_1p08V_125C, and the table gives its highest output as a share of VDD. These were scratch runs of 2026-12-19 made from the bench's own functions, and their folders were not kept. The delay is the mean of the series and parallel evaluations, and the energy is per cycle against the kit cell's energy per transition.
 
 .. list-table::
    :header-rows: 1
 
-   * - Device
-     - Plan's start
-     - dr_and2
-     - Reason
-   * - tree NMOS
-     - 0.74 um in two fingers
-     - 0.40 um in one finger
-     - a second finger of the same gate has no way out of the ring in poly
-   * - foot NMOS
-     - 1.0 um
+   * - Foot
+     - Inverter NMOS
+     - Inverter PMOS
+     - Precharge PMOS
+     - Delay ratio
+     - Energy ratio
+     - Output at 400 us, slow
+   * - 0.70 um, 1 finger
      - 0.70 um
-     - pSD.j against the pSD that Magic grows beside the ring
-   * - output inverter NMOS
-     - 0.74 um
-     - 0.70 um
-     - the same
-   * - output inverter PMOS
      - 1.12 um
+     - 0.50 um
+     - 1.258
+     - 1.72
+     - 0.015 %
+   * - 1.00 um, 2 fingers
+     - 0.40 um
      - 1.12 um
-     -
-   * - precharge PMOS
      - 0.50 um
+     - 1.142
+     - 1.68
+     - not run
+   * - 1.20 um, 2 fingers
+     - 0.40 um
+     - 1.12 um
      - 0.50 um
-     -
+     - 1.125
+     - 1.68
+     - not run
+   * - 1.40 um, 2 fingers
+     - 0.40 um
+     - 1.12 um
+     - 0.50 um
+     - 1.112
+     - 1.69
+     - 0.026 %
+   * - 1.20 um, 2 fingers
+     - 0.55 um
+     - 1.12 um
+     - 0.50 um
+     - 1.159
+     - 1.72
+     - not run
+   * - 1.20 um, 2 fingers
+     - 0.40 um
+     - 1.30 um
+     - 0.50 um
+     - 1.092
+     - 1.72
+     - not run
+   * - 1.20 um, 2 fingers
+     - 0.40 um
+     - 1.12 um
+     - 0.40 um
+     - 1.113
+     - 1.67
+     - not run
+   * - 1.20 um, 2 fingers
+     - 0.40 um
+     - 1.12 um
+     - 0.30 um
+     - 1.100
+     - 1.66
+     - not run
+   * - 1.20 um, 2 fingers
+     - 0.40 um
+     - 1.30 um
+     - 0.30 um
+     - 1.068
+     - 1.69
+     - not run
+   * - 1.40 um, 2 fingers
+     - 0.40 um
+     - 1.30 um
+     - 0.40 um
+     - 1.068
+     - 1.71
+     - not run
+   * - 1.40 um, 2 fingers
+     - 0.30 um
+     - 1.30 um
+     - 0.40 um
+     - 1.046
+     - 1.69
+     - not run
+   * - 1.40 um, 2 fingers
+     - 0.40 um
+     - 1.30 um
+     - 0.30 um
+     - 1.056
+     - 1.70
+     - not run
+   * - 1.40 um, 2 fingers
+     - 0.30 um
+     - 1.30 um
+     - 0.30 um
+     - 1.034
+     - 1.67
+     - not run
+   * - 1.40 um, 2 fingers
+     - 0.40 um
+     - 1.24 um
+     - 0.30 um
+     - 1.065
+     - 1.69
+     - 97.1 %
+   * - 1.40 um, 2 fingers
+     - 0.40 um
+     - 1.24 um
+     - 0.40 um
+     - 1.077
+     - 1.70
+     - 0.83 %
+   * - 1.20 um, 2 fingers
+     - 0.40 um
+     - 1.24 um
+     - 0.50 um
+     - 1.101
+     - 1.71
+     - 0.029 %
+   * - 1.40 um, 2 fingers
+     - 0.30 um
+     - 1.24 um
+     - 0.50 um
+     - 1.067
+     - 1.69
+     - 0.038 %
+   * - 1.40 um, 2 fingers
+     - 0.40 um
+     - 1.24 um
+     - 0.50 um
+     - 1.089
+     - 1.71
+     - 0.029 %
 
-dr_and2 is 12 sites wide (5.76 um, 43.5 um2). That misses the stretch row of 27.2 um2, as the plan's estimate of 9 sites already did.
+The first row is the dr_and2 of the earlier landing. A wider foot gains little past 1.2 um. A wider inverter PMOS and a narrower NMOS and precharge PMOS each take load off the edge that evaluation uses, but each costs something else:
+
+* The inverter PMOS cannot grow past 1.24 um, where pSD would enclose its gate by less than 0.30 um (pSD.i). A layout with a 1.30 um PMOS failed the kit's DRC on pSD.i in a ``signoff run``, so the rows with 1.30 um only show the trend.
+* A 0.30 um precharge PMOS leaks too little to hold the false node of dr_and2 up while PC stays high. The node fell to 0.51 V at slow_1p08V_125C and X_F rose to 97 percent of VDD, so the retention row fails. At 0.40 um the output reached 0.83 percent, and at 0.50 um 0.03 percent.
+* A 0.30 um inverter NMOS pulls a heavily loaded output down slowly in precharge. With it, the characteriser stated a min_pulse_width_low of 4.381 ns (typ_1p20V_25C) and 7.318 ns (slow_1p08V_125C) for dr_and2, against 3.495 ns and 5.767 ns with a 0.40 um NMOS, both with a 1.40 um foot, a 1.30 um inverter PMOS and a 0.30 um precharge PMOS (build/lib/characterisation.txt of the two ``make all`` runs with these sizes).
+
+dr_and2 and dr_xor2 therefore use the last row: a 1.40 um foot in two 0.70 um fingers, an inverter of NMOS 0.40 um and PMOS 1.24 um, and a 0.50 um precharge PMOS. None of these sizes reaches the stretch row's delay ratio of 0.8, which the plan already expected without a keeper. The figures of the committed cells at both corners come from the thesis bench in ``signoff run`` and are listed in doc/liberty.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Area
+     - Stretch row
+   * - dr_and2
+     - 12
+     - 43.5 um2
+     - 27.2 um2, missed
+   * - dr_xor2
+     - 19
+     - 68.9 um2
+     - 43.5 um2, missed
 
 Evaluation time
 ---------------

@@ -2,6 +2,7 @@
 
 import argparse
 import importlib
+import importlib.util
 import re
 import subprocess
 import sys
@@ -9,6 +10,7 @@ from pathlib import Path
 
 from esdualrail import cells, rules, tcl, template
 from esdualrail.draw import Drawing, Shapes
+from esdualrail.layouts import domino
 
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 BAD_OUTPUT = re.compile(r"error|unknown|not found|can't|cannot|ambiguous|invalid", re.IGNORECASE)
@@ -19,12 +21,29 @@ class LayoutError(Exception):
     pass
 
 
-def drawing(name, rule_table):
-    cell = cells.load(name)
+def load_cell(path):
+    """A cell description outside the library, drawn by the domino placer."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"no cell file {path}")
+    specification = importlib.util.spec_from_file_location(path.stem, path)
+    cell = importlib.util.module_from_spec(specification)
+    try:
+        specification.loader.exec_module(cell)
+    except Exception as error:
+        raise LayoutError(f"{path}: {error}") from None
+    return cell
+
+
+def drawing(name, rule_table, cell=None):
+    if cell is None:
+        cell = cells.load(name)
+        draw = importlib.import_module(f"esdualrail.layouts.{name}").draw
+    else:
+        draw = domino.draw
     width = round(cell.SITES * template.SITE_WIDTH, 3)
-    d = Drawing(name, width, rule_table, ports=list(cell.PORTS))
-    source = importlib.import_module(f"esdualrail.layouts.{name}")
-    source.draw(d, Shapes(d), cell)
+    d = Drawing(cell.NAME, width, rule_table, ports=list(cell.PORTS))
+    draw(d, Shapes(d), cell)
     return d
 
 
@@ -39,8 +58,8 @@ def run_magic(script, workdir):
         raise LayoutError(f"magic on {script.name} failed: " + "; ".join(bad[:5] or [f"exit {result.returncode}"]))
 
 
-def build(name, rule_table, out):
-    d = drawing(name, rule_table)
+def build(name, rule_table, out, cell=None):
+    d = drawing(name, rule_table, cell)
     magic_dir, gds_dir, lef_dir = out / "magic", out / "gds", out / "lef"
     for folder in (magic_dir, gds_dir, lef_dir):
         folder.mkdir(parents=True, exist_ok=True)
@@ -68,13 +87,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
+        wanted = [(Path(arg).stem, load_cell(arg)) if arg.endswith(".py") else (arg, None) for arg in args.cells]
         rule_table = rules.load(args.rules)
-        for name in args.cells:
+        for name, cell in wanted:
             print(f"layout: {name}", flush=True)
-            build(name, rule_table, out)
+            build(name, rule_table, out, cell)
         (out / "lef").mkdir(parents=True, exist_ok=True)
         (out / "lef" / "esdualrail_site.lef").write_text(template.site_lef())
-    except (LayoutError, rules.RuleError, KeyError, ValueError) as error:
+    except (LayoutError, domino.LayoutError, rules.RuleError, KeyError, ValueError) as error:
         print(f"layout: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -38,11 +38,12 @@ RING_WIDTH = 0.30
 RING_TOP_MAX = 1.51
 RING_CONTACT_PITCH_MAX = 1.0
 FINGER_MAX_IN_RING = 0.40
+# NMOS beside a ring keep their gates 0.30 um from the pSD that Magic grows there
+FINGER_MAX_BESIDE_RING = 0.70
 DYNAMIC_SPACING_MIN = 2.0
 
 # Keep-out from the side edges, so that any kit cell may abut
 SIDE_ACTIV_INSET = 0.24
-SIDE_SHAPE_INSET = 0.105
 
 
 def mirror_y(y):

@@ -56,6 +56,80 @@ def test_tree_finger_wider_than_the_ring_fails(rule_table, monkeypatch):
         layout.drawing("dr_and2", rule_table)
 
 
+CASES = ROOT / "tests" / "cases"
+
+
+def case(name):
+    return layout.load_cell(CASES / f"{name}.py")
+
+
+def labels(drawing):
+    return [label.text for label in drawing.labels]
+
+
+@pytest.mark.parametrize("name", ["tree_three_gates", "tree_four_gates"])
+def test_placer_draws_deeper_trees(rule_table, name):
+    cell = case(name)
+    drawing = layout.drawing(name, rule_table, cell)
+    print(f"{name}: {len(drawing.paints)} shapes on {cell.SITES} sites")
+    ports = {label.text for label in drawing.labels if label.port}
+    assert ports == set(cell.PORTS)
+    assert labels(drawing).count("DYN_T") == 1 and labels(drawing).count("DYN_F") == 1
+
+    # every tree gate gets poly, and each gate net one contact in each half it drives
+    gates = [device.gate for stack in cell.STACKS if stack.name.startswith("tree") for device in stack.devices]
+    contacts = [rect for layer, rect in drawing.paints if layer == "pc"]
+    assert len(contacts) >= len(gates)
+
+    space = {"metal1": rule_table["rules"]["M1_b"], "metal2": rule_table["rules"]["Mn_b"]}
+    shapes, owner = nets(drawing)
+    for label in drawing.labels:
+        if label.port and label.use == "signal":
+            assert len(free_crossings(drawing, label, shapes, owner, space)) >= 2, label.text
+
+
+def test_placer_finds_the_xor_columns(rule_table):
+    cell = cells.load("dr_xor2")
+    drawing = layout.drawing("dr_xor2", rule_table)
+    plan = domino.Plan(drawing, layout.Shapes(drawing), cell)
+    low, high = plan.choices()[0]
+    assert domino.columns(low) == domino.columns(high)
+
+
+def test_tree_device_just_past_the_gate_room_fails(rule_table):
+    with pytest.raises(domino.LayoutError, match="tree_too_wide: stack tree_t has a 0.41 um device"):
+        layout.drawing("tree_too_wide", rule_table, case("tree_too_wide"))
+
+
+def test_stack_with_an_unknown_net_fails(rule_table):
+    with pytest.raises(domino.LayoutError, match="tree_unknown_net: stack tree_fc names an unknown net E_F"):
+        layout.drawing("tree_unknown_net", rule_table, case("tree_unknown_net"))
+
+
+def test_missing_cell_file_fails(tmp_path, capsys):
+    with pytest.raises(layout.LayoutError, match="no cell file"):
+        case("tree_missing")
+    assert layout.main(["--rules", str(ROOT / "build" / "rules.json"), "--out", str(tmp_path),
+                        str(CASES / "tree_missing.py")]) == 1
+    assert "no cell file" in capsys.readouterr().err
+
+
+def test_narrow_cell_fails(rule_table, monkeypatch):
+    cell = cells.load("dr_xor2")
+    monkeypatch.setattr(cell, "SITES", cell.SITES - 1)
+    with pytest.raises(domino.LayoutError, match="dr_xor2"):
+        layout.drawing("dr_xor2", rule_table)
+
+
+def test_foot_finger_past_the_ring_room_fails(rule_table, monkeypatch):
+    cell = cells.load("dr_xor2")
+    wide = tuple(stack if stack.name != "foot" else
+                 cells.Stack("foot", "n", "FOOT", "VSS", (cells.Device("PC", 1.42, 2),)) for stack in cell.STACKS)
+    monkeypatch.setattr(cell, "STACKS", wide)
+    with pytest.raises(domino.LayoutError, match="stack foot has fingers of 0.710 um"):
+        layout.drawing("dr_xor2", rule_table)
+
+
 def test_magic_error_fails(tmp_path):
     script = tmp_path / "bad.tcl"
     script.write_text("paint nolayer\nquit -noprompt\n")
@@ -134,3 +208,12 @@ def test_a_blocked_pin_is_found(rule_table):
     drawing.paints.append(("metal1", stranger))
     shapes, owner = nets(drawing)
     assert free_crossings(drawing, pin, shapes, owner, space) == []
+
+
+def test_inverter_pmos_past_the_psd_band_fails(rule_table, monkeypatch):
+    cell = cells.load("dr_and2")
+    tall = tuple(stack if stack.name != "out_tp" else
+                 cells.Stack("out_tp", "p", "X_T", "VDD", (cells.Device("DYN_T", 1.25),)) for stack in cell.STACKS)
+    monkeypatch.setattr(cell, "STACKS", tall)
+    with pytest.raises(domino.LayoutError, match="1.25 um inverter PMOS"):
+        layout.drawing("dr_and2", rule_table)

@@ -231,3 +231,17 @@ def test_tiny_width_fails(simulated):
     assert found["works_at_width"] == 0
     assert found["fails_at_short"] == 1
     assert found["right_at_short"] == 0
+
+
+# Stage wiring of each cell
+
+def test_xor_stages_pass_the_word_on():
+    text = bench.deck(bench.TEMPLATE.read_text(), "h.spice", "n.spice", 3.0, 0.0186, "dr_xor2")
+    assert "X1 pc t f 0 vdd x_t x_f vdd 0 dr_xor2" in text
+    assert "X2 pc x_t x_f 0 vdd y_t y_f vdd 0 dr_xor2" in text
+    assert "dr_and2\n" not in text
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(bench.BenchError, match="no stage wiring for dr_nocell"):
+        bench.deck(bench.TEMPLATE.read_text(), "h.spice", "n.spice", 3.0, 0.0186, "dr_nocell")

@@ -145,7 +145,7 @@ def test_swapped_outputs_patch_fits_a_built_model(tmp_path, lib):
 
 
 def test_every_arc_gets_its_grid_value(tmp_path, lib):
-    result = run("--lib", lib, "--out", tmp_path / "out")
+    result = run("--lib", lib, "--out", tmp_path / "out", "dr_and2", "dr_tap")
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "out" / "dr_and2.v").read_text()
     found = dict(((related, output), delay) for related, output, delay
@@ -187,8 +187,8 @@ endmodule
 
 def test_rebuild_of_a_built_model_is_unchanged(tmp_path, lib):
     first, second = tmp_path / "first", tmp_path / "second"
-    assert verilog.main(["--lib", str(lib), "--source", str(MODELS), "--out", str(first)]) == 0
-    assert verilog.main(["--lib", str(lib), "--source", str(first), "--out", str(second)]) == 0
+    assert verilog.main(["--lib", str(lib), "--source", str(MODELS), "--out", str(first), "dr_and2", "dr_tap"]) == 0
+    assert verilog.main(["--lib", str(lib), "--source", str(first), "--out", str(second), "dr_and2", "dr_tap"]) == 0
     assert (first / "dr_and2.v").read_text() == (second / "dr_and2.v").read_text()
 
 

@@ -1,28 +1,213 @@
 # Footed DCVSL stage floorplan
 
+from dataclasses import dataclass
+from itertools import combinations, permutations, product
+
 from esdualrail import frame, template
 from esdualrail.draw import snap_up
+
+DYNAMIC = ("DYN_T", "DYN_F")
+FIXED = ("foot", "pre_t", "pre_f", "out_tn", "out_tp", "out_fn", "out_fp")
+TRIES = 200
+KEPT = 8
+CHECKED = 48
 
 
 class LayoutError(Exception):
     pass
 
 
-def device_width(cell, stack_name):
+@dataclass(frozen=True)
+class Part:
+    """One tree device as the ring draws it."""
+
+    stack: str
+    gate: str
+    top: str
+    bottom: str
+    width: float
+
+    def other(self, net):
+        return self.bottom if net == self.top else self.top
+
+
+@dataclass(frozen=True)
+class Slot:
+    """A place in the ring between a left and a right gate contact.
+
+    strips holds one or two diffusion strips, each a net, gate, net, ... sequence.
+    A strip's gate named by left leaves up and to the left, by right down and to the right."""
+
+    strips: tuple = ()
+    left: str = None
+    right: str = None
+
+
+EMPTY = Slot()
+
+
+def stack_named(cell, name):
     for stack in cell.STACKS:
-        if stack.name == stack_name:
-            return stack.devices[0].width
-    raise LayoutError(f"{cell.NAME}: no stack {stack_name}")
+        if stack.name == name:
+            return stack
+    raise LayoutError(f"{cell.NAME}: no stack {name}")
+
+
+def device_width(cell, name):
+    return stack_named(cell, name).devices[0].width
+
+
+# tree devices of each dynamic node
+def tree_parts(cell, room):
+    inputs = {pin for pin, direction in cell.DIRECTIONS.items() if direction == "input" and pin != cell.CLOCK}
+    trees = [stack for stack in cell.STACKS if stack.name not in FIXED]
+    for name in FIXED:
+        stack_named(cell, name)
+    inner = {node: stack.name for stack in trees for node in stack.inner_nodes()}
+    terminals = {}
+    for stack in trees:
+        for net in (stack.top, stack.bottom):
+            terminals.setdefault(net, []).append(stack.name)
+    known = set(DYNAMIC) | {"FOOT"} | set(inner)
+
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            net = parent[net]
+        return net
+
+    parts = []
+    for stack in trees:
+        if stack.kind != "n":
+            raise LayoutError(f"{cell.NAME}: stack {stack.name} is not an NMOS tree")
+        for net in (stack.top, stack.bottom):
+            if net not in known and len(terminals[net]) < 2:
+                raise LayoutError(f"{cell.NAME}: stack {stack.name} names an unknown net {net}")
+        nodes = [stack.top] + stack.inner_nodes() + [stack.bottom]
+        for index, device in enumerate(stack.devices):
+            if device.gate not in inputs:
+                raise LayoutError(f"{cell.NAME}: stack {stack.name} names an unknown net {device.gate}")
+            if device.fingers != 1 or device.width > room + 1e-9:
+                raise LayoutError(f"{cell.NAME}: stack {stack.name} has a {device.width} um device in "
+                                  f"{device.fingers} fingers, and the ring holds one finger of {room:.2f} um")
+            parts.append(Part(stack.name, device.gate, nodes[index], nodes[index + 1], device.width))
+        for a, b in zip(nodes, nodes[1:]):
+            if "FOOT" not in (a, b):
+                parent[find(a)] = find(b)
+
+    halves = {node: [] for node in DYNAMIC}
+    for part in parts:
+        net = part.top if part.top != "FOOT" else part.bottom
+        owners = [node for node in DYNAMIC if find(node) == find(net)]
+        if len(owners) != 1:
+            raise LayoutError(f"{cell.NAME}: stack {part.stack} joins {' and '.join(owners) or 'neither dynamic node'}")
+        halves[owners[0]].append(part)
+    for node, found in halves.items():
+        if not found:
+            raise LayoutError(f"{cell.NAME}: no tree stack reaches {node}")
+        gates = [part.gate for part in found]
+        for part in found:
+            if gates.count(part.gate) > 1:
+                raise LayoutError(f"{cell.NAME}: stack {part.stack} repeats {part.gate} in the tree of {node}")
+    return halves
+
+
+# arrangements of one tree in slots
+def groupings(parts):
+    """Every split of the parts into strips of one part, or of two that share a net."""
+    if not parts:
+        yield []
+        return
+    first, rest = parts[0], parts[1:]
+    for found in groupings(rest):
+        yield [(first,)] + found
+    for index, other in enumerate(rest):
+        if {first.top, first.bottom} & {other.top, other.bottom} and abs(first.width - other.width) < 1e-9:
+            for found in groupings(rest[:index] + rest[index + 1:]):
+                yield [(first, other)] + found
+
+
+def pairings(items):
+    """Every split of items into blocks of one or two, keeping their order inside a block."""
+    if not items:
+        yield []
+        return
+    first, rest = items[0], items[1:]
+    for found in pairings(rest):
+        yield [(first,)] + found
+    for index, other in enumerate(rest):
+        for found in pairings(rest[:index] + rest[index + 1:]):
+            yield [(first, other)] + found
+
+
+def strip_sequences(group):
+    if len(group) == 1:
+        part, = group
+        return [(part.top, part.gate, part.bottom)]
+    first, second = group
+    found = []
+    for net in dict.fromkeys(n for n in (first.top, first.bottom) if n in (second.top, second.bottom)):
+        a, b = first.other(net), second.other(net)
+        found += [(a, first.gate, net, second.gate, b), (b, second.gate, net, first.gate, a)]
+    return found
+
+
+def pair_slots(pair):
+    return [Slot((sequence,), sequence[1], sequence[3]) for sequence in strip_sequences(pair)]
+
+
+def block_slots(block):
+    if len(block) == 1:
+        sequence = strip_sequences(block[0])[0]
+        return [Slot((sequence,), sequence[1], None), Slot((sequence,), None, sequence[1])]
+    first, second = (strip_sequences(group)[0] for group in block)
+    return [Slot((first, second), first[1], second[1]), Slot((second, first), second[1], first[1])]
+
+
+def arrangements(parts):
+    """Every ordered list of slots that draws the tree."""
+    seen = set()
+    for grouping in groupings(parts):
+        pairs = [group for group in grouping if len(group) == 2]
+        singles = [group for group in grouping if len(group) == 1]
+        for blocks in pairings(singles):
+            units = [pair_slots(pair) for pair in pairs] + [block_slots(block) for block in blocks]
+            for order in permutations(range(len(units))):
+                for choice in product(*(units[k] for k in order)):
+                    if choice not in seen:
+                        seen.add(choice)
+                        yield choice
+
+
+def padded(slots, count):
+    for places in combinations(range(count), len(slots)):
+        row = [EMPTY] * count
+        for place, slot in zip(places, slots):
+            row[place] = slot
+        yield tuple(row)
+
+
+def columns(slots):
+    found = {}
+    for index, slot in enumerate(slots):
+        if slot.left:
+            found[slot.left] = (index, 0)
+        if slot.right:
+            found[slot.right] = (index, 1)
+    return found
 
 
 class Plan:
     """One footed domino stage on the double-height template.
 
     Each half holds, from left to right, the output inverter, the guard ring
-    around the half's tree and a column with the precharge PMOS. The foot sits
-    under the true half's precharge PMOS. Every net that leaves a ring climbs
-    on a Metal2 jumper over the ring's Metal1 strap, except FOOT, which
-    crosses the bare right bar of the true ring on Metal1."""
+    around the half's tree and a column with the precharge PMOS over a share
+    of the foot's fingers. The ring holds slots, each a left gate contact,
+    one or two tree strips and a right gate contact. Every net that leaves a
+    ring climbs on a Metal2 jumper to a Metal1 row above it, and FOOT passes
+    between the halves on one Metal2 column over the ring's right bar."""
 
     def __init__(self, d, s, cell):
         self.d, self.s, self.cell = d, s, cell
@@ -41,27 +226,127 @@ class Plan:
         self.ring_top0 = template.RING_TOP_MAX - self.ring
         tap_top = template.PTAP_STRIPS[0][1]
         self.strip_y0 = tap_top + rule("pSD_c1") + rule("pSD_j")
-        self.strip_y1 = self.ring_top0 - rule("pSD_c1") - rule("pSD_j")
+        self.room = min(template.FINGER_MAX_IN_RING,
+                        self.ring_top0 - rule("pSD_c1") - rule("pSD_j") - self.strip_y0)
         self.rail_clear = template.RAIL_WIDTH / 2 + s.m1_space
         self.gate_cy = self.ring_top0 - s.cut_to_activ - self.half_cut
         self.strap_cy = template.RING_TOP_MAX - self.ring / 2
         self.row_y0 = self.strap_cy + self.half_cut + s.m1_space
         self.row_y1 = self.row_y0 + 2 * self.via_side
         self.row_cy = (self.row_y0 + self.row_y1) / 2
-        self.join_cy = self.row_y1 + s.m1_space + self.via_side
         self.pin_tracks = (6 * template.M1_TRACK_PITCH, 7 * template.M1_TRACK_PITCH)
         self.pin_cy = sum(self.pin_tracks) / 2
+        self.levels = (self.row_y1 + s.m1_space + self.via_side,) + self.pin_tracks
         self.low_gate_cy = self.rail_clear + self.via_side
         self.cross_cy = self.low_gate_cy - self.via_side + snap_up(self.min_area / (2 * self.via_end)) \
             + s.m1_space + s.m1_width / 2
 
-        tree_w = max(dev.width for st in cell.STACKS if st.name.startswith("tree") for dev in st.devices)
-        if tree_w > min(template.FINGER_MAX_IN_RING, self.strip_y1 - self.strip_y0) + 1e-9:
-            raise LayoutError(f"{cell.NAME}: a {tree_w} um tree finger does not fit the ring")
-        if abs(device_width(cell, "pre_t") - (template.PRECHARGE_TRUE[1] - template.PRECHARGE_TRUE[0])) > 1e-9:
-            raise LayoutError(f"{cell.NAME}: the precharge PMOS must fill its template band")
-        self.strip_y1 = self.strip_y0 + tree_w
-        self.strip_cy = (self.strip_y0 + self.strip_y1) / 2
+        # offsets of a strip from its gate contacts, and between slots
+        first = s.activ_enclosure + self.half_cut
+        self.contact_gap = max(self.half_cut + s.cut_to_activ,
+                               self.via_end + s.m1_space + self.via_side - first)
+        self.slot_gap = 2 * self.via_end + s.m1_space
+        self.strip_gap = max(d.rule("Act_b"), 2 * self.via_side + s.m1_space - 2 * first)
+
+        self.halves = tree_parts(cell, self.room)
+        band = template.PRECHARGE_TRUE[1] - template.PRECHARGE_TRUE[0]
+        for name in ("pre_t", "pre_f"):
+            if not 0 < device_width(cell, name) <= band + 1e-9:
+                raise LayoutError(f"{cell.NAME}: stack {name} must fit its {band:.2f} um template band")
+        for name in ("out_tn", "out_tp", "out_fn", "out_fp"):
+            if stack_named(cell, name).devices[0].fingers != 1:
+                raise LayoutError(f"{cell.NAME}: stack {name} is drawn in one finger only")
+        foot = stack_named(cell, "foot").devices[0]
+        self.foot_w = foot.width / foot.fingers
+        if self.foot_w > template.FINGER_MAX_BESIDE_RING + 1e-9:
+            raise LayoutError(f"{cell.NAME}: stack foot has fingers of {self.foot_w:.3f} um, "
+                              f"more than {template.FINGER_MAX_BESIDE_RING} um beside the ring")
+        self.foot_fingers = (foot.fingers - foot.fingers // 2, foot.fingers // 2)
+
+    # nets of one half
+    def contacted(self, parts, net, middle):
+        if not middle or net in DYNAMIC or net == "FOOT":
+            return True
+        return sum((part.top, part.bottom).count(net) for part in parts) > 2
+
+    def items(self, parts, sequence):
+        found = []
+        for index, name in enumerate(sequence):
+            if index % 2:
+                found.append(("g", name))
+            else:
+                middle = 0 < index < len(sequence) - 1
+                found.append(("sd", name, self.contacted(parts, name, middle)))
+        return found
+
+    def strip_length(self, parts, sequence):
+        return self.s.pieces(0, self.items(parts, sequence))[-1][2]
+
+    def content(self, parts, slot):
+        lengths = [self.strip_length(parts, sequence) for sequence in slot.strips]
+        return sum(lengths) + self.strip_gap * max(0, len(lengths) - 1)
+
+    def strip_places(self, parts, slot, box):
+        """Left x of each strip: a lone strip that leaves only to the right, and a
+        second strip, sit against the right contact; the others against the left."""
+        for index, sequence in enumerate(slot.strips):
+            right_only = len(slot.strips) == 1 and slot.left is None
+            length = self.strip_length(parts, sequence)
+            yield sequence, (box["x1"] - length if index == 1 or right_only else box["x0"])
+
+    # choice of slots for both halves
+    def choices(self):
+        """Slot lists of both halves, cheapest first, each half's channel routable on its own."""
+        lower, upper = self.halves["DYN_T"], self.halves["DYN_F"]
+        shared = {p.gate for p in lower} & {p.gate for p in upper}
+        options = {}
+        for node, parts in self.halves.items():
+            listed = list(arrangements(parts))
+            options[node] = (parts, listed, min(len(slots) for slots in listed))
+        start = max(entry[2] for entry in options.values())
+        found = []
+        for count in range(start, start + 3):
+            rows = {}
+            for node, (parts, listed, _) in options.items():
+                rows[node] = {}
+                for slots in listed:
+                    if len(slots) <= count:
+                        for row in padded(slots, count):
+                            where = columns(row)
+                            key = tuple(sorted((gate, where[gate]) for gate in shared))
+                            widths = [self.content(parts, slot) for slot in row]
+                            entries = rows[node].setdefault(key, [])
+                            entries.append((round(sum(widths), 3), len(entries), row, widths))
+            common = set(rows["DYN_T"]) & set(rows["DYN_F"])
+            bound = {key: max(min(entry[0] for entry in rows[node][key]) for node in options) for key in common}
+            for key in sorted(common, key=lambda key: (bound[key], key)):
+                costs = sorted(entry[1] for entry in found if entry[0] == count)
+                if len(costs) >= KEPT and bound[key] > costs[KEPT - 1] + 1e-9:
+                    break
+                kept = {}
+                for node in options:
+                    kept[node] = []
+                    for cost, _, row, widths in sorted(rows[node][key])[:CHECKED]:
+                        if self.routable(node, row, widths, shared):
+                            kept[node].append((row, widths))
+                            if len(kept[node]) == KEPT:
+                                break
+                for low, low_widths in kept["DYN_T"]:
+                    for high, high_widths in kept["DYN_F"]:
+                        cost = sum(max(a, b) for a, b in zip(low_widths, high_widths))
+                        found.append((count, round(cost, 3), len(found), low, high))
+        if not found:
+            raise LayoutError(f"{self.cell.NAME}: no slot order puts each shared gate over its partner "
+                              f"and leaves room for the rows above the ring")
+        return [(low, high) for *_, low, high in sorted(found)][:TRIES]
+
+    def routable(self, node, row, widths, shared):
+        try:
+            p = self.place(widths)
+            self.half_channel(node, row, p, shared if node == "DYN_F" else set())
+        except LayoutError:
+            return False
+        return True
 
     # pads and wires
     def m1_pad(self, x0, y0, x1, y1, grow="down"):
@@ -104,12 +389,24 @@ class Plan:
                max(gate_x1, cx + self.pad_half), cy + self.pad_half)
         self.s.poly_contact(cx, cy)
 
+    def column(self, x, contacts, y0=None, y1=None):
+        """Metal1 bar over a column of contacts, stretched to y0 or y1."""
+        low = contacts[0][1] - self.contact_end
+        high = contacts[-1][1] + self.contact_end
+        self.s.m1(x - self.half_cut, low if y0 is None else y0, x + self.half_cut, high if y1 is None else y1)
+
     # output inverter column
-    def inverter(self, x0, out, dyn):
+    def inverter(self, x0, out, dyn, upper):
         d, s = self.d, self.s
-        nmos_w = device_width(self.cell, "out_tn")
-        pmos_w = device_width(self.cell, "out_tp")
+        nmos_w = device_width(self.cell, "out_fn" if upper else "out_tn")
+        pmos_w = device_width(self.cell, "out_fp" if upper else "out_tp")
         pmos_y0 = template.PRECHARGE_TRUE[0]
+        pmos_room = template.PSD_PMOS_BANDS[0][1] - d.rule("pSD_i") - pmos_y0
+        if nmos_w > template.FINGER_MAX_BESIDE_RING + 1e-9:
+            raise LayoutError(f"{self.cell.NAME}: a {nmos_w} um inverter NMOS does not fit beside the ring")
+        if pmos_w > pmos_room + 1e-9:
+            raise LayoutError(f"{self.cell.NAME}: a {pmos_w} um inverter PMOS leaves its gate less than "
+                              f"pSD.i inside the PMOS band, which holds {pmos_room:.2f} um")
         nmos = s.strip("n", x0, self.strip_y0, self.strip_y0 + nmos_w,
                        [("sd", out, True), ("g", dyn), ("sd", "VSS", True)], endcap_high=0.0)
         pmos = s.strip("p", x0, pmos_y0, pmos_y0 + pmos_w,
@@ -161,143 +458,222 @@ class Plan:
             s.cut_at("psc", left + (right - left) * k / count, self.strap_cy)
         frame.ring_psd_bridge(d, x0, x1)
 
-    # tree strip inside the ring with its gate exits
-    def tree(self, x0, items, mid_width, c0, c1):
-        d, s = self.d, self.s
-        strip = s.strip("n", x0, self.strip_y0, self.strip_y1, items, contacts=[self.strip_cy],
-                        endcap_high=self.gate_cy + self.pad_half - self.strip_y1,
-                        mid_width=mid_width)
-        (first, g0x0, g0x1), (second, g1x0, g1x1) = strip["gates"]
-        top_y0 = self.strip_y1 + s.poly_to_activ
-        top_y1 = self.gate_cy + self.pad_half
-        d.rect("poly", c0 - self.pad_half, top_y0, g0x1, top_y1)
-        self.gate_pad(c0, self.gate_cy)
-
-        # the second gate leaves under the strip, keeping the space above for FOOT
-        low_y0 = template.PTAP_STRIPS[0][1] + s.poly_to_activ
-        low_y1 = self.strip_y0 - s.poly_to_activ
-        d.rect("poly", g1x0, low_y0, c1 + self.pad_half, low_y1)
-        d.rect("poly", g1x0, low_y0, g1x1, self.strip_y0)
-        self.gate_pad(c1, self.low_gate_cy, grow="up")
-        exits = []
-        for net, a, b, centres in strip["sd"]:
-            for cx, cy in centres:
-                self.stacked_pad(cx, cy)
-                exits.append((net, cx))
-        return {first: c0, second: c1}, exits
-
-    # input pin above the ring, on the gate's jumper
-    def input_pin(self, net, cx, gate_cy, side):
-        """Pin bar reaching the nearest Metal2 track on the side away from the tree,
-        whose own jumpers would block a track on the other side."""
-        s = self.s
-        self.jumper(cx, gate_cy, self.pin_cy)
-        s.via1(cx, self.pin_cy)
-        tracks = template.m2_tracks(self.d.width)
-        track = max(t for t in tracks if t <= cx) if side == "left" else min(t for t in tracks if t >= cx)
-        x0 = min(cx - self.via_side, track - self.via_end)
-        x1 = max(cx + self.via_side, track + self.via_end)
-        y0 = self.pin_tracks[0] - self.via_side
-        y1 = self.pin_tracks[1] + self.via_side
-        s.m1(x0, y0, x1, y1)
-        self.d.label(net, "metal1", x0, y0, x1, y1, port=self.d.port_number(net),
-                     direction="input", use="signal")
-
-    def place(self, true_items, false_items, mid_width):
+    # x positions of the ring's slots
+    def place(self, widths):
         s = self.s
         inset = template.SIDE_ACTIV_INSET
         inv_x1 = s.pieces(inset, [("sd", "", True), ("g", ""), ("sd", "", True)])[-1][2]
         ring_x0 = inv_x1 + self.n_to_ring
         strap_in = ring_x0 + self.ring / 2 + self.half_cut
-        c0 = max(ring_x0 + self.ring + s.cut_to_activ + self.half_cut,
-                 strap_in + s.m1_space + self.via_end)
-        first = s.activ_enclosure + self.half_cut
-        strip_x0 = max(c0 + self.half_cut + s.cut_to_activ,
-                       c0 + self.via_end + s.m1_space + self.via_side - first)
-        ends, last = [], []
-        for items in (true_items, false_items):
-            placed = s.pieces(strip_x0, items, mid_width)
-            ends.append(placed[-1][2])
-            last.append(max(p[3] for p in placed if p[3] is not None))
-        c1 = max(max(ends) + self.half_cut + s.cut_to_activ,
-                 max(last) + self.via_side + s.m1_space + self.via_end)
-        ring_in = max(c1 + self.half_cut + s.cut_to_activ,
-                      c1 + self.via_end + s.m1_space - self.ring / 2 + self.half_cut)
+        left = max(ring_x0 + self.ring + s.cut_to_activ + self.half_cut,
+                   strap_in + s.m1_space + self.via_end)
+        slots = []
+        for width in widths:
+            x0 = left + self.contact_gap
+            right = x0 + width + self.contact_gap
+            slots.append({"left": left, "x0": x0, "x1": x0 + width, "right": right})
+            left = right + self.slot_gap
+        last = slots[-1]["right"]
+        ring_in = max(last + self.half_cut + s.cut_to_activ,
+                      last + self.via_end + s.m1_space - self.ring / 2 + self.half_cut)
         ring_x1 = ring_in + self.ring
-        return {"inv_x0": inset, "ring": (ring_x0, ring_x1), "c0": c0, "c1": c1,
-                "strip_x0": strip_x0, "column_x0": ring_x1 + self.n_to_ring}
+        cross_x = last + self.via_side + s.m2_space + self.via_side
+        return {"inv_x0": inset, "ring": (ring_x0, ring_x1), "slots": slots, "cross_x": cross_x,
+                "column_x0": ring_x1 + self.n_to_ring}
 
-    def aligned_mid(self, true_items, false_items):
-        """Widen the true tree's uncontacted middle until both strips are equally
-        long, so that their right-hand FOOT contacts share one Metal2 jumper."""
-        default = self.s.poly_space
-        true_len = self.s.pieces(0, true_items)[-1][2]
-        false_len = self.s.pieces(0, false_items)[-1][2]
-        return default + max(0.0, false_len - true_len)
-
-    def stage(self, true_items, false_items):
+    # one slot's strips, with their gate exits and contacts
+    def slot(self, parts, slot, box):
         d, s = self.d, self.s
-        mid_width = self.aligned_mid(true_items, false_items)
-        p = self.place(true_items, false_items, mid_width)
+        exits, gates = [], {}
+        for sequence, x0 in self.strip_places(parts, slot, box):
+            width = next(part.width for part in parts if part.gate == sequence[1])
+            y1 = self.strip_y0 + width
+            cy = (self.strip_y0 + y1) / 2
+            strip = s.strip("n", x0, self.strip_y0, y1, self.items(parts, sequence), contacts=[cy],
+                            endcap_high=self.gate_cy + self.pad_half - y1)
+            for gate, gx0, gx1 in strip["gates"]:
+                if gate == slot.left:
+                    # leave above the strip to the left contact
+                    cx = box["left"]
+                    d.rect("poly", cx - self.pad_half, y1 + s.poly_to_activ, gx1, self.gate_cy + self.pad_half)
+                    self.gate_pad(cx, self.gate_cy)
+                    gates[gate] = (cx, self.gate_cy)
+                elif gate == slot.right:
+                    # leave under the strip to the right contact
+                    cx = box["right"]
+                    low_y0 = template.PTAP_STRIPS[0][1] + s.poly_to_activ
+                    low_y1 = self.strip_y0 - s.poly_to_activ
+                    d.rect("poly", gx0, low_y0, cx + self.pad_half, low_y1)
+                    d.rect("poly", gx0, low_y0, gx1, self.strip_y0)
+                    self.gate_pad(cx, self.low_gate_cy, grow="up")
+                    gates[gate] = (cx, self.low_gate_cy)
+                else:
+                    raise LayoutError(f"{self.cell.NAME}: gate {gate} has no contact in its slot")
+            for net, a, b, centres in strip["sd"]:
+                for cx, cy in centres:
+                    self.stacked_pad(cx, cy)
+                    exits.append((net, cx, cy))
+        return exits, gates
+
+    # Metal1 rows and input pins above one ring
+    def apart(self, a, b):
+        space = self.s.m1_space - 1e-9
+        return a[2] + space <= b[0] or b[2] + space <= a[0] or a[3] + space <= b[1] or b[3] + space <= a[1]
+
+    def pin_shapes(self, cx, jumpers):
+        """Pin bars for a gate column: upright over both pin tracks on a nearby
+        Metal2 track, or flat on one pin track across two Metal2 tracks.
+
+        A crossing counts only where no Metal2 of another net comes within a
+        via landing and a space of it, so that the router can still drop a via there."""
+        tracks = template.m2_tracks(self.d.width)
+        below = max(t for t in tracks if t <= cx + 1e-9)
+        above = min((t for t in tracks if t >= cx - 1e-9), default=below)
+        pitch = template.M2_TRACK_PITCH
+        reach = self.via_end + self.s.m2_space + self.via_side - 1e-9
+        under = self.via_side + self.s.m2_space
+
+        def free(track, level):
+            return all(abs(track - x) >= reach or top < level - under for x, top in jumpers)
+
+        y0 = self.pin_tracks[0] - self.via_side
+        y1 = self.pin_tracks[1] + self.via_side
+        shapes = []
+        for track in sorted({below, above}, key=lambda t: abs(t - cx)):
+            if all(free(track, level) for level in self.pin_tracks):
+                shapes.append(((min(cx - self.via_side, track - self.via_end), y0,
+                                max(cx + self.via_side, track + self.via_end), y1), self.pin_cy))
+        pairs = [(below, above), (below - pitch, below), (above, above + pitch)]
+        for level in reversed(self.pin_tracks):
+            for a, b in pairs:
+                if b - a > 1e-9 and a > 0 and b < self.d.width and free(a, level) and free(b, level):
+                    shapes.append(((min(a, cx) - self.via_end, level - self.via_side,
+                                    max(b, cx) + self.via_end, level + self.via_side), level))
+        return shapes
+
+    def fit_pins(self, shapes, taken):
+        """One shape for each pin, clear of the taken boxes and of each other."""
+        if not shapes:
+            return []
+        for shape in shapes[0]:
+            if all(self.apart(shape[0], box) for box in taken):
+                rest = self.fit_pins(shapes[1:], taken + [shape[0]])
+                if rest is not None:
+                    return [shape] + rest
+        return None
+
+    def channel(self, exits, columns_x, cross_x, passing=()):
+        """Pin bars for the gate columns and a row for FOOT and every inner node
+        that leaves the ring twice, all on Metal1 and clear of each other."""
+        spans = {}
+        for net, x, _ in exits:
+            if net not in DYNAMIC:
+                spans.setdefault(net, []).append(x)
+        spans.setdefault("FOOT", []).append(cross_x)
+        for net, xs in spans.items():
+            if len(xs) < 2:
+                raise LayoutError(f"{self.cell.NAME}: net {net} leaves the ring once and joins nothing")
+        order = sorted(spans, key=lambda net: (net != "FOOT", net))
+        gates = sorted(columns_x, key=lambda gate: columns_x[gate])
+        # Metal2 that rises past the pin tracks: other gates, FOOT's column and passing gates
+        tall = [(x, template.HALF_HEIGHT) for x in [cross_x, *passing]]
+        for levels in product(self.levels, repeat=len(order)):
+            rows = {}
+            for net, level in zip(order, levels):
+                xs = spans[net]
+                rows[net] = (level, (min(xs) - self.via_end, level - self.via_side,
+                                     max(xs) + self.via_end, level + self.via_side), xs)
+            boxes = [row[1] for row in rows.values()]
+            if not all(self.apart(a, b) for a, b in combinations(boxes, 2)):
+                continue
+
+            # row jumpers end at their rows
+            jumpers = tall + [(x, rows[net][0] + self.via_end) for net, x, _ in exits if net in rows]
+            shapes = [self.pin_shapes(columns_x[gate], jumpers + [(columns_x[other], template.HALF_HEIGHT)
+                                                                  for other in gates if other != gate])
+                      for gate in gates]
+            pins = self.fit_pins(shapes, boxes)
+            if pins is not None:
+                return {"pins": dict(zip(gates, pins)), "rows": rows}
+        raise LayoutError(f"{self.cell.NAME}: no free Metal1 row above the ring for {', '.join(order)}")
+
+    def draw(self):
+        d, s = self.d, self.s
+        problems = []
+        for low, high in self.choices():
+            try:
+                p = self.place([max(self.content(self.halves["DYN_T"], a), self.content(self.halves["DYN_F"], b))
+                                for a, b in zip(low, high)])
+                routes = self.route_plan(p, low, high)
+                break
+            except LayoutError as error:
+                problems.append(str(error))
+        else:
+            raise LayoutError(problems[0])
+
         halves = {}
-        for upper, items, out, dyn in ((False, true_items, "X_T", "DYN_T"),
-                                       (True, false_items, "X_F", "DYN_F")):
+        for upper, slots, out, dyn in ((False, low, "X_T", "DYN_T"), (True, high, "X_F", "DYN_F")):
             d.mirror = upper
-            inv = self.inverter(p["inv_x0"], out, dyn)
+            parts = self.halves[dyn]
+            inv = self.inverter(p["inv_x0"], out, dyn, upper)
             d.label(out, "metal1", *inv["bar"], port=d.port_number(out), direction="output", use="signal")
             self.guard_ring(*p["ring"])
-            gates, exits = self.tree(p["strip_x0"], items, mid_width, p["c0"], p["c1"])
-            (first, c0), (second, c1) = gates.items()
-            self.input_pin(first, c0, self.gate_cy, "left")
-            self.input_pin(second, c1, self.low_gate_cy, "right")
+            exits, gates = [], {}
+            for slot, box in zip(slots, p["slots"]):
+                found, contacts = self.slot(parts, slot, box)
+                exits += found
+                gates.update(contacts)
 
             # precharge PMOS in the right column
-            pre_y0, pre_y1 = template.PRECHARGE_TRUE
+            # the band's edge nearest the VDD rail stays free, so the two nodes keep their distance
+            pre_y0 = template.PRECHARGE_TRUE[0]
+            pre_y1 = pre_y0 + device_width(self.cell, "pre_f" if upper else "pre_t")
             pre = s.strip("p", p["column_x0"], pre_y0, pre_y1,
                           [("sd", dyn, True), ("g", "PC"), ("sd", "VDD", True)], endcap_low=0.0)
-            halves[upper] = {"inv": inv, "exits": exits, "pre": pre, "dyn": dyn}
+            halves[upper] = {"inv": inv, "exits": exits, "gates": gates, "pre": pre, "dyn": dyn}
         d.mirror = False
-        self.wire(p, halves)
-        return p, halves
+        self.wire(p, halves, routes)
+        self.check_edges()
 
-    def column(self, x, contacts, y0=None, y1=None):
-        """Metal1 bar over a column of contacts, stretched to y0 or y1."""
-        low = contacts[0][1] - self.contact_end
-        high = contacts[-1][1] + self.contact_end
-        self.s.m1(x - self.half_cut, low if y0 is None else y0, x + self.half_cut, high if y1 is None else y1)
+    def route_plan(self, p, low, high):
+        """Pins and rows of both halves, found before anything is drawn."""
+        shared = set(columns(low)) & set(columns(high))
+        return {False: self.half_channel("DYN_T", low, p, set()),
+                True: self.half_channel("DYN_F", high, p, shared)}
 
-    def wire(self, p, halves):
+    def half_channel(self, node, slots, p, skipped):
+        parts = self.halves[node]
+        exits = []
+        for slot, box in zip(slots, p["slots"]):
+            for sequence, x0 in self.strip_places(parts, slot, box):
+                for item, a, b, centre in self.s.pieces(x0, self.items(parts, sequence)):
+                    if item[0] == "sd" and item[2]:
+                        exits.append((item[1], centre, None))
+        columns_x, passing = {}, []
+        for gate, (index, side) in columns(slots).items():
+            box = p["slots"][index]
+            x = box["left"] if side == 0 else box["right"]
+            if gate in skipped:
+                passing.append(x)
+            else:
+                columns_x[gate] = x
+        return self.channel(exits, columns_x, p["cross_x"], passing)
+
+    def wire(self, p, halves, routes):
         d, s = self.d, self.s
-        foot_w = device_width(self.cell, "foot")
-
-        # foot under the true precharge PMOS
-        foot = s.strip("n", p["column_x0"], self.strip_y0, self.strip_y0 + foot_w,
-                       [("sd", "FOOT", True), ("g", "PC"), ("sd", "VSS", True)], endcap_high=0.0)
-        _, gate_x0, gate_x1 = foot["gates"][0]
-        d.rect("poly", gate_x0, self.strip_y0 + foot_w, gate_x1, template.PRECHARGE_TRUE[0])
-        foot_contacts = foot["sd"][0][3]
-        foot_x = foot_contacts[0][0]
-        self.column(foot_x, foot_contacts)
-        self.column(foot["sd"][1][3][0][0], foot["sd"][1][3], y0=0)
-
-        # FOOT crosses the bare right ring bar inside the true half
-        cross_y0 = self.cross_cy - s.m1_width / 2
-        cross_y1 = self.cross_cy + s.m1_width / 2
-        foot_exits = {upper: [x for net, x in h["exits"] if net == "FOOT"] for upper, h in halves.items()}
-        shared = sorted(set(foot_exits[False]) & set(foot_exits[True]))
-        if not shared:
-            raise LayoutError(f"{self.cell.NAME}: no FOOT exit lines up in both halves")
-        tree_foot = max(foot_exits[False])
-        s.m1(tree_foot - self.via_side, self.strip_cy, tree_foot + self.via_side, cross_y1)
-        s.m1(tree_foot - self.via_side, cross_y0, foot_x + self.half_cut, cross_y1)
-
-        # FOOT between the halves on one Metal2 jumper
-        self.jumper(shared[0], self.strip_cy, template.mirror_y(self.strip_cy))
-
+        cross_x = p["cross_x"]
+        lower_gates = halves[False]["gates"]
         pc_x = None
         for upper, half in halves.items():
             d.mirror = upper
             inv, pre, dyn = half["inv"], half["pre"], half["dyn"]
+            route = routes[upper]
+
+            # foot fingers of this half under the precharge PMOS
+            fingers = self.foot_fingers[upper]
+            foot_x = None
+            if fingers:
+                foot_x = self.foot(p["column_x0"], fingers)
 
             # precharge columns
             drain_x = pre["sd"][0][3][0][0]
@@ -308,20 +684,46 @@ class Plan:
             row_x1 = drain_x + self.half_cut
             s.m1(inv["row_x0"], self.row_y0, row_x1, self.row_y1)
             d.label(dyn, "metal1", inv["row_x0"], self.row_y0, row_x1, self.row_y1)
-            for net, x in half["exits"]:
+            for net, x, cy in half["exits"]:
                 if net == dyn:
-                    self.jumper(x, self.strip_cy, self.row_cy)
+                    self.jumper(x, cy, self.row_cy)
                     s.via1(x, self.row_cy, vertical=False)
 
-            # FOOT exits of the false half meet above its ring
-            if upper:
-                xs = foot_exits[True]
+            # rows of FOOT and the inner nodes
+            for net, (level, box, xs) in route["rows"].items():
+                s.m1(*box)
                 for x in xs:
-                    if x not in shared:
-                        self.jumper(x, self.strip_cy, self.join_cy)
-                    s.via1(x, self.join_cy, vertical=False)
-                s.m1(min(xs) - self.via_end, self.join_cy - self.via_side,
-                     max(xs) + self.via_end, self.join_cy + self.via_side)
+                    s.via1(x, level, vertical=False)
+                for found, x, cy in half["exits"]:
+                    if found == net:
+                        self.jumper(x, cy, level)
+
+            # FOOT under the ring's bare right bar to the foot fingers
+            cross_y0 = self.cross_cy - s.m1_width / 2
+            cross_y1 = self.cross_cy + s.m1_width / 2
+            if foot_x is not None:
+                s.m1(cross_x - self.via_end, cross_y0, foot_x + self.half_cut, cross_y1)
+                s.via1(cross_x, self.cross_cy, vertical=False)
+
+            # input pins, and gates shared with the lower half
+            for gate, (cx, cy) in half["gates"].items():
+                if upper and gate in lower_gates:
+                    continue
+                if gate in route["pins"]:
+                    box, via_y = route["pins"][gate]
+                    self.jumper(cx, cy, via_y)
+                    s.via1(cx, via_y, vertical=via_y == self.pin_cy)
+                    s.m1(*box)
+                    d.label(gate, "metal1", *box, port=d.port_number(gate), direction="input", use="signal")
+            if upper:
+                for gate, (cx, cy) in half["gates"].items():
+                    if gate in lower_gates:
+                        low_x, low_cy = lower_gates[gate]
+                        if abs(low_x - cx) > 1e-9:
+                            raise LayoutError(f"{self.cell.NAME}: {gate} sits at two columns")
+                        d.mirror = False
+                        self.jumper(cx, low_cy, template.mirror_y(cy))
+                        d.mirror = upper
 
             # precharge gate contact in the row, right of the drain column
             _, gate_x0, gate_x1 = pre["gates"][0]
@@ -338,11 +740,62 @@ class Plan:
                 s.m1(*bar)
                 d.label("PC", "metal1", *bar, port=d.port_number("PC"), direction="input", use="signal")
                 s.via1(pc_x, self.row_cy, vertical=False)
-                if bar[2] + s.m1_space / 2 > d.width + 1e-9:
-                    raise LayoutError(f"{self.cell.NAME}: {d.width} um is too narrow, the PC pin ends at {bar[2]:.3f}")
             else:
                 self.poly_row_contact(gate_x0, gate_x1, pc_x, self.row_cy)
                 self.m1_pad(pc_x - self.via_end, self.row_y0, pc_x + self.via_end, self.row_y1, grow="up")
                 s.via1(pc_x, self.row_cy, vertical=False)
         d.mirror = False
         self.jumper(pc_x, self.row_cy, template.mirror_y(self.row_cy))
+
+        # FOOT between the halves on one Metal2 column
+        top = routes[True]["rows"]["FOOT"][0]
+        bottom = self.cross_cy if self.foot_fingers[0] else routes[False]["rows"]["FOOT"][0]
+        self.jumper(cross_x, bottom, template.mirror_y(top if not self.foot_fingers[1] else self.cross_cy))
+
+    def foot(self, x0, fingers):
+        """Foot fingers FOOT, PC, VSS, PC, FOOT, ... with one contact row; returns the first FOOT x."""
+        d, s = self.d, self.s
+        y1 = self.strip_y0 + self.foot_w
+        cy = (self.strip_y0 + y1) / 2
+        items = [("sd", "FOOT", True)]
+        for k in range(fingers):
+            items += [("g", "PC"), ("sd", "VSS" if k % 2 == 0 else "FOOT", True)]
+        foot = s.strip("n", x0, self.strip_y0, y1, items, contacts=[cy], endcap_high=0.0)
+        gates = foot["gates"]
+        d.rect("poly", gates[0][1], y1, gates[0][2], template.PRECHARGE_TRUE[0])
+        if len(gates) > 1:
+            link_y0 = y1 + s.poly_to_activ
+            d.rect("poly", gates[0][1], link_y0, gates[-1][2], link_y0 + s.gate_length)
+            for _, gx0, gx1 in gates[1:]:
+                d.rect("poly", gx0, y1, gx1, link_y0 + s.gate_length)
+        feet = [centres for net, a, b, centres in foot["sd"] if net == "FOOT"]
+        for net, a, b, centres in foot["sd"]:
+            if net == "VSS":
+                self.column(centres[0][0], centres, y0=0)
+        join_y0 = cy + self.contact_end + s.m1_space
+        join_y1 = join_y0 + s.m1_width
+        # the first FOOT column reaches up to the Metal1 that crosses the ring's bar
+        reach = self.cross_cy + s.m1_width / 2
+        for index, centres in enumerate(feet):
+            top = max(join_y1 if len(feet) > 1 else centres[-1][1] + self.contact_end, reach if index == 0 else 0)
+            self.column(centres[0][0], centres, y1=top)
+        if len(feet) > 1:
+            s.m1(feet[0][0][0] - self.half_cut, join_y0, feet[-1][0][0] + self.half_cut, join_y1)
+        return feet[0][0][0]
+
+    def check_edges(self):
+        """Stop when a shape of the stage crosses the keep-out at a side edge."""
+        d = self.d
+        inset = {"ndiff": template.SIDE_ACTIV_INSET, "pdiff": template.SIDE_ACTIV_INSET,
+                 "poly": d.rule("Gat_b") / 2, "metal1": d.rule("M1_b") / 2}
+        for layer, box in d.paints:
+            room = inset.get(layer)
+            if room is None or (layer == "metal1" and box.x0 <= 0 and box.x1 >= d.width):
+                continue
+            if box.x0 < room - 1e-9 or box.x1 > d.width - room + 1e-9:
+                raise LayoutError(f"{self.cell.NAME}: {d.width} um is too narrow, {layer} ends at {box.x1:.3f}")
+
+
+def draw(d, s, cell):
+    frame.draw(d, s)
+    Plan(d, s, cell).draw()
