@@ -159,3 +159,35 @@ After the first dr_and2 was drawn, the template was proposed with its NWell band
      - Withdrawn with L1. Any cell narrower than 4 sites keeps the kit's band.
      - The abutment check on dr_tap (3 sites, the kit's band), and on the narrow core cells when they are drawn.
 
+General placer and resized cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The domino placer was made general (slots in the ring, Metal1 rows above it, a shared gate on one Metal2 column across the VDD rail), the foot's fingers were split between the halves with FOOT on one Metal2 column over the ring's right bar, the precharge PMOS was allowed below its 0.50 um band, and dr_and2 and the new dr_xor2 were resized (doc/template.rst). One reviewer with no part in this work read the requirements, the plan and the changed floorplan and worked the cases below with ngspice runs on the extracted cells and with the kit's DRC and LVS on twelve more cells that the placer drew, among them dr_ao21 in both series orders. It worked the state before and after the fixes of the same landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A 0.30 um precharge PMOS leaks too little to hold the false node of dr_and2 while PC stays high. The node ends at 0.51 V and X_F at 98 percent of VDD after 400 us at slow_1p08V_125C (11 percent at typ_1p20V_25C), with every input at the spacer as well as with A_T high.
+     - blocks a requirement
+     - The precharge PMOS stays at 0.50 um in dr_and2 and dr_xor2 (0.03 percent at slow). The placer still accepts a narrower one, so every resized domino cell must join the retention bench.
+     - The rows dr_and2_retention and dr_xor2_retention of ``signoff run`` at both corners, which failed at 97 percent in the run that showed the fault.
+   * - M2
+     - An inverter PMOS of 1.30 um leaves its gate 0.24 um inside the PMOS pSD band's edge at y = 3.60 um, where pSD.i asks 0.30 um, so the kit's DRC failed on every domino cell.
+     - blocks sign-off
+     - The inverter PMOS is 1.24 um, and the placer stops with a LayoutError for anything taller.
+     - The drc and abutment checks of ``signoff run``, and test_inverter_pmos_past_the_psd_band_fails in tests/test_layout.py.
+   * - M3
+     - doc/template.rst gave the false node's retention voltage of the earlier cells (0.80 V at typ), not that of the resized ones.
+     - documentation only
+     - The section now quotes the run of this landing (0.838 V).
+     - Not applicable.
+
+The reviewer found sound: the split foot under DR.G1 and DR.D1, because FOOT is no dynamic node and is held at VSS while PC is high; the inverter's noise margin (its output reaches 10 percent of VDD at an input of 0.684 V typ and 0.617 V slow); start-up with PC high; charge sharing into dr_xor2's contacted inner nodes; and the stated min_pulse_width_low, which a rerun of the characteriser matched. It did not check the upset study, the fast corner, antenna rules, or whether the block's power grid can drop vias on the VDD rail where a gate, PC or FOOT crosses it on Metal2. The block must be checked for that.
+

@@ -160,7 +160,7 @@ The thesis bench (benches/thesis.py) repeats the comparison of the thesis (Evalu
      - 2.159
      - at most 2.0, missed
 
-These figures come from the thesis bench in the ``signoff run`` of .ci/run on a clean clone of this landing (build/signoff/esdualrail/spec/thesis/CORNER/command.log). It took 43 CPU-seconds at each corner. tests/test_thesis.py compares the bench's dr_and2 data-arc delays with the typical library at the same slew and load (within 15 percent) and checks the factor of 2 on the kit cell's energy with known energies. dr_ao21 and sg13g2_a21o_1 are not in the bench yet, so the ao21 rows are printed as not measured.
+These figures come from the thesis bench in the ``signoff run`` of .ci/run on a clean clone of this landing (build/signoff/esdualrail/spec/thesis/CORNER/command.log). It took about 42 CPU-seconds at each corner. tests/test_thesis.py compares the bench's dr_and2 data-arc delays with the typical library at the same slew and load (within 15 percent) and checks the factor of 2 on the kit cell's energy with known energies. dr_ao21 and sg13g2_a21o_1 are not in the bench yet, so the ao21 rows are printed as not measured.
 
 Verilog models
 --------------

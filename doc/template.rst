@@ -237,4 +237,4 @@ dr_and2 and dr_xor2 therefore use the last row: a 1.40 um foot in two 0.70 um fi
 Evaluation time
 ---------------
 
-The cells have no keeper. PC may stay high for at most 400 us with the inputs at the spacer. The retention bench holds dr_and2 there at both corners and gates the outputs at 10 percent of VDD. In the run of signoff sim on benches/retention.sp, the false node fell to 0.80 V at typ_1p20V_25C and to 0.84 V at slow_1p08V_125C, and the outputs stayed below 0.3 percent of VDD.
+The cells have no keeper. PC may stay high for at most 400 us with the inputs at the spacer. The retention bench (benches/retention.sp) holds dr_and2 and dr_xor2 there at both corners with A_T high and every other input low, so that each true node shares its charge with the node under A_T, and gates the outputs at 10 percent of VDD. In the ``signoff run`` of .ci/run on a clean clone of this landing, the false node of dr_and2 fell to 0.838 V at typ_1p20V_25C and 0.839 V at slow_1p08V_125C, where the precharge PMOS's own leakage holds it. The highest output was 0.21 percent of VDD (typ) and 0.03 percent (slow) for dr_and2, and below 0.005 percent for dr_xor2. A 0.30 um precharge PMOS does not hold the node (Sizes), so every new domino cell joins this bench.

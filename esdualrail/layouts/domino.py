@@ -8,6 +8,8 @@ from esdualrail.draw import snap_up
 
 DYNAMIC = ("DYN_T", "DYN_F")
 FIXED = ("foot", "pre_t", "pre_f", "out_tn", "out_tp", "out_fn", "out_fp")
+
+# Search limits, all counts: arrangements drawn, kept and routed per column key
 TRIES = 200
 KEPT = 8
 CHECKED = 48
