@@ -65,12 +65,12 @@ def tree_parts(cell, room):
     trees = [stack for stack in cell.STACKS if stack.name not in FIXED]
     for name in FIXED:
         stack_named(cell, name)
-    inner = {node: stack.name for stack in trees for node in stack.inner_nodes()}
+    inner = {node for stack in trees for node in stack.inner_nodes()}
     terminals = {}
     for stack in trees:
         for net in (stack.top, stack.bottom):
             terminals.setdefault(net, []).append(stack.name)
-    known = set(DYNAMIC) | {"FOOT"} | set(inner)
+    known = set(DYNAMIC) | {"FOOT"} | inner
 
     parent = {}
 
@@ -671,11 +671,9 @@ class Plan:
             inv, pre, dyn = half["inv"], half["pre"], half["dyn"]
             route = routes[upper]
 
-            # foot fingers of this half under the precharge PMOS
+            # foot fingers of this half under the precharge PMOS; the lower half always has one
             fingers = self.foot_fingers[upper]
-            foot_x = None
-            if fingers:
-                foot_x = self.foot(p["column_x0"], fingers)
+            foot_x = self.foot(p["column_x0"], fingers) if fingers else None
 
             # precharge columns
             drain_x = pre["sd"][0][3][0][0]
@@ -707,25 +705,18 @@ class Plan:
                 s.m1(cross_x - self.via_end, cross_y0, foot_x + self.half_cut, cross_y1)
                 s.via1(cross_x, self.cross_cy, vertical=False)
 
-            # input pins, and gates shared with the lower half
+            # input pins, and gates shared with the lower half straight across the VDD rail
             for gate, (cx, cy) in half["gates"].items():
                 if upper and gate in lower_gates:
-                    continue
-                if gate in route["pins"]:
+                    d.mirror = False
+                    self.jumper(cx, lower_gates[gate][1], template.mirror_y(cy))
+                    d.mirror = upper
+                else:
                     box, via_y = route["pins"][gate]
                     self.jumper(cx, cy, via_y)
                     s.via1(cx, via_y, vertical=via_y == self.pin_cy)
                     s.m1(*box)
                     d.label(gate, "metal1", *box, port=d.port_number(gate), direction="input", use="signal")
-            if upper:
-                for gate, (cx, cy) in half["gates"].items():
-                    if gate in lower_gates:
-                        low_x, low_cy = lower_gates[gate]
-                        if abs(low_x - cx) > 1e-9:
-                            raise LayoutError(f"{self.cell.NAME}: {gate} sits at two columns")
-                        d.mirror = False
-                        self.jumper(cx, low_cy, template.mirror_y(cy))
-                        d.mirror = upper
 
             # precharge gate contact in the row, right of the drain column
             _, gate_x0, gate_x1 = pre["gates"][0]
@@ -749,10 +740,9 @@ class Plan:
         d.mirror = False
         self.jumper(pc_x, self.row_cy, template.mirror_y(self.row_cy))
 
-        # FOOT between the halves on one Metal2 column
-        top = routes[True]["rows"]["FOOT"][0]
-        bottom = self.cross_cy if self.foot_fingers[0] else routes[False]["rows"]["FOOT"][0]
-        self.jumper(cross_x, bottom, template.mirror_y(top if not self.foot_fingers[1] else self.cross_cy))
+        # FOOT between the halves on one Metal2 column, from the lower foot to the upper foot or row
+        top = self.cross_cy if self.foot_fingers[1] else routes[True]["rows"]["FOOT"][0]
+        self.jumper(cross_x, self.cross_cy, template.mirror_y(top))
 
     def foot(self, x0, fingers):
         """Foot fingers FOOT, PC, VSS, PC, FOOT, ... with one contact row; returns the first FOOT x."""
