@@ -21,6 +21,7 @@ CELL = "dr_and2"
 INSTANCES = {
     "dr_and2": ("t f t f x_t x_f", "x_t x_f vdd 0 y_t y_f"),
     "dr_xor2": ("t f 0 vdd x_t x_f", "x_t x_f 0 vdd y_t y_f"),
+    "dr_ao21": ("t f t f 0 vdd x_t x_f", "x_t x_f vdd 0 0 vdd y_t y_f"),
 }
 PIN = "PC"
 SLEWS = {"fast": 0.0186, "slow": 2.5074}

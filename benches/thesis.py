@@ -75,6 +75,12 @@ PAIRS = (
     Pair("xor2",
          Domino("dr_xor2", chained="A", output="X", side=(("B", 0),), cases=(("differ", 1), ("equal", 0))),
          Kit("sg13g2_xor2_1", chained="A", output="X", held=(("B", 1),))),
+    # dr_ao21 is chained on A2, the incoming generate term of a carry path, with A1 = 1 and B1 = 0.
+    # A2 = 1 discharges the true node through (A1_T, A2_T) and A2 = 0 the false node through
+    # (A2_F, B1_F); both are series pairs.
+    Pair("ao21",
+         Domino("dr_ao21", chained="A2", output="X", side=(("A1", 1), ("B1", 0)), cases=(("one", 1), ("zero", 0))),
+         Kit("sg13g2_a21o_1", chained="A2", output="X", held=(("A1", 1), ("B1", 0)))),
 )
 
 

@@ -26,13 +26,13 @@ The architecture was then fixed for every finding in the table.
    * - R3
      - A guard ring between the VSS tap and the NWell edge leaves gate room only from about y = 0.48 to 0.88 um (NW.f, pSD.j), so a 0.74 um tree NMOS cannot be one finger inside it.
      - blocks the layout
-     - Tree devices inside a ring are single fingers of at most 0.40 um, with their poly contacts in the ring beside each strip. The placer divides the ring into slots of at most two gates, and the foot's fingers sit outside the rings. dr_and2 is 12 sites (43.5 um2) and dr_xor2 19 sites (68.9 um2).
-     - The drc and lvs checks of ``signoff run`` on dr_and2 and dr_xor2, and DR.G1 of the hardening check. The stretch area rows are printed as missed. tests/test_layout.py draws a three-gate and a four-gate tree from tests/cases and fails a tree device of 0.41 um.
+     - Tree devices inside a ring are single fingers of at most 0.40 um, with their poly contacts in the ring beside each strip. The placer divides the ring into slots of at most two gates, and the foot's fingers sit outside the rings. dr_and2 is 12 sites (43.5 um2), dr_xor2 19 sites (68.9 um2) and dr_ao21 16 sites (58.1 um2).
+     - The drc and lvs checks of ``signoff run`` on every domino cell, and DR.G1 of the hardening check. The stretch area rows are printed as missed. tests/test_layout.py draws a three-gate and a four-gate tree from tests/cases and fails a tree device of 0.41 um.
    * - R4
      - The netlist writer and the layout source chose their series order independently. netgen does not permute series devices, so LVS failed on a correct cell.
      - costs a respin of every stacked cell
      - Each cell file lists its stacks in order from the dynamic node to the foot, with finger counts. The netlist writer and the layout source both read that order, and the schematic is still never derived from the layout.
-     - The lvs check of ``signoff run`` on dr_and2 and dr_xor2, and the planted fault foot_contact_removed, which lvs catches. The planted input-swap fault on dr_ao21 is not built yet.
+     - The lvs check of ``signoff run`` on every cell. Two planted faults are caught by lvs: foot_contact_removed, and ao21_inputs_swapped, which patches the slot table of dr_ao21's layout source so that A1 sits where B1 was in both rings. The planted fault error_and_of_ors changes dr_chk2's cell file and layout source together, and lvs still passes on it, so the order that both read is shared.
    * - R5
      - The hand value for the precharge-evaluate period summed the PC-to-output delays and a pulse width. With a 50 percent duty cycle the period is about twice the evaluate ripple, so a bench that reported half the period would have agreed.
      - breaks a cross-check
@@ -42,7 +42,7 @@ The architecture was then fixed for every finding in the table.
      - signoff does not simulate PC's min_pulse_width for the domino cells, so nothing checked the value that Liberty states.
      - leaves a Liberty value unchecked
      - A bench runs each domino cell at the stated width, where it must work, and at 0.7 of it, where it must fail.
-     - The pulse_width bench (benches/pulse_width.py) and the project's rows dr_and2_pulse_works and dr_and2_pulse_short_fails at both corners, which pass. The bench is a separate deck from the characteriser's and reads the value from each corner's library. At slow_1p08V_125C the cell still gives the right words at 0.7 of the width and fails only by the output rule of S3 (doc/liberty.rst).
+     - The pulse_width benches (benches/pulse_width.py, one for each domino cell) and the project's rows such as dr_and2_pulse_works and dr_and2_pulse_short_fails at both corners, which pass. The bench is a separate deck from the characteriser's and reads the value from each corner's library. At slow_1p08V_125C the cell still gives the right words at 0.7 of the width and fails only by the output rule of S3 (doc/liberty.rst).
    * - R7
      - The critical-charge hand check took the node capacitance from the extracted netlist, which holds wiring only, so it fell far below the simulated charge.
      - fails a correct study
@@ -52,7 +52,7 @@ The architecture was then fixed for every finding in the table.
      - A single legal expression over A and B served every domino cell, so signoff refused dr_ao21 (pins A1, A2 and B1) and its logic and arcs checks could not run.
      - blocks dr_ao21's checks
      - Each domino cell has a legal expression over its own pairs. dr_chk2 has none, because it must see the illegal code.
-     - dr_and2 has its own legal expression over A and B in signoff/esdualrail.toml, and signoff's logic and arcs checks pass on it at both corners. dr_ao21 is not built yet, so its expression over A1, A2 and B1 is not written yet.
+     - Each domino cell has its own legal expression in signoff/esdualrail.toml, dr_ao21's over A1, A2 and B1, and signoff's logic and arcs checks pass on dr_and2, dr_xor2 and dr_ao21 at both corners. dr_chk2 has no legal expression, so logic drives it through all 16 input states. The planted fault error_and_of_ors builds its error network as the AND of the per-pair ORs in both the cell file and the layout source, and the logic check catches it. tests/test_verilog.py drives dr_chk2's Verilog model through the 16 states.
    * - R9
      - With the carry-in tied inside the block, only 256 of the 512 words were reachable, one branch of the first dr_ao21 never conducted, and slices could not be chained.
      - costs later
@@ -97,7 +97,7 @@ A second reading of the plan and the specification gave five more cases. Each wa
      - The plan's leakage check used a node behind two off transistors, but in evaluation the foot is on and the false node of dr_and2 leaks through A_F and B_F in parallel. Nothing stated how long PC may stay high.
      - leaves a limit unstated
      - The cells keep no keeper. With PC held high for 400 us and every input at the spacer, the false node settles at 0.80 V (typ_1p20V_25C) and 0.84 V (slow_1p08V_125C), where the precharge PMOS's own leakage holds it, and the outputs stay below 0.3 percent of VDD. The datasheet limit is 400 us of PC high (doc/template.rst). The fast corner needs the same bench when it is added.
-     - The retention bench and the project's rows dr_and2_retention and dr_xor2_retention (outputs at most 10 percent of VDD) at both corners, with A_T high and every other input low.
+     - The retention bench and the project's rows dr_and2_retention, dr_xor2_retention and dr_ao21_retention (outputs at most 10 percent of VDD) at both corners, with A_T high and every other input low (dr_ao21: A1_T and B1_F).
    * - S2
      - A receiver that captures the word on DONE's rise can take a valid but wrong word when a strike on the last pair's node shows the other code before the true rail arrives, with ERR still low.
      - passes a wrong word silently
@@ -191,3 +191,35 @@ The domino placer was made general (slots in the ring, Metal1 rows above it, a s
 
 The reviewer found sound: the split foot under DR.G1 and DR.D1, because FOOT is no dynamic node and is held at VSS while PC is high; the inverter's noise margin (its output reaches 10 percent of VDD at an input of 0.684 V typ and 0.617 V slow); start-up with PC high; charge sharing into dr_xor2's contacted inner nodes; and the stated min_pulse_width_low, which a rerun of the characteriser matched. It did not check the upset study, the fast corner, antenna rules, or whether the block's power grid can drop vias on the VDD rail where a gate, PC or FOOT crosses it on Metal2. The block must be checked for that.
 
+
+dr_ao21, dr_chk2 and the static drawer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+dr_ao21 was added with a fixed slot table in its layout source, and dr_chk2 with a new static drawer (esdualrail/layouts/static.py) and a table of its gate columns and strips. One reviewer with no part in this work read the requirements, the plan and the uncommitted cells, and worked the cases below with ngspice on the extracted netlists, the kit's DRC and LVS through a scratch signoff configuration, and short Python probes. The reviewer did not read the characterisation of dr_chk2, which was still being written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - dr_chk2 raises ERR only at a higher rail voltage than a domino stage needs to read that rail as 1. With A_F at VDD, ERR crosses VDD/2 when A_T reaches 0.555 V (slow_1p08V_125C) or 0.613 V (typ_1p20V_25C), while a dr_and2 whose A_T is held at 0.50 V raises X_T within 3 ns at slow. A 2.7 fC strike on DYN_T of a dr_and2 that holds X = 0 leaves X_T at 0.505 V at slow. ERR of the checker on that pair stays at 8 uV, and a following dr_and2 ends with both outputs high. An upset study that reads only the struck cell's rails and its checker counts this as masked.
+     - costs later
+     - The upset study classifies each strike by the load stages that it already drives too, and counts a load that holds the illegal code with ERR low as an unflagged illegal. The datasheet states ERR's trip level. If such cases are found, the AOI22 of ERR is skewed toward its NMOS.
+     - Not built yet. signoff/pending holds it as a plan case of the upset study.
+   * - N2
+     - The static drawer holds one gate per half whose columns drive a device in all four strips. A three-pair checker has no order of its six columns that gives one NMOS and one PMOS strip in a half, and a chainable checker with an input in one half only is refused.
+     - costs later
+     - A static cell holds one two-pair gate in each half. Wider checks are trees of dr_chk2 outputs merged by kit gates, as the plan already builds them (doc/template.rst).
+     - Not applicable until a wider static cell is planned.
+   * - N3
+     - doc/template.rst said that A2 arrives last in a lookahead tree. At the first level A1 is P from dr_xor2 and A2 is G from dr_and2, so A1 arrives last there, and with A2_T at the node that arc is 3 percent slower (268 against 259 ps at slow, 167 against 162 ps at typ, 12 fF load).
+     - documentation only
+     - The section now says that A2_T at the node gains on the carry path above the first level and on the carry-in, and costs the first level's A1 arc about 3 percent.
+     - Not applicable.
+
+The reviewer found sound: dr_chk2's outputs in all 16 input states at slow_1p08V_125C on the extracted netlist; both planted faults (in a patched copy, error_and_of_ors left LVS passing and failed logic on ERR at both corners, and ao21_inputs_swapped failed LVS); the slot table against the search's choice; the LEF of both new cells against a rebuild; DR.D1 of 2.44 um on dr_ao21; dr_ao21's outputs for all 27 legal words at both corners; and its retention over all 27 words, at most 0.108 percent of VDD, with A1_T and B1_F the highest at typ and within 2 percent of the highest at slow. The reviewer did not run a router on the pins, the pulse-width bench of dr_ao21, or the thesis bench on the final dr_ao21.

@@ -1,7 +1,7 @@
 Liberty and Verilog views
 =========================
 
-Every domino cell is characterised with the project's own ngspice runs on the netlist that ``signoff extract`` writes (build/extracted/NAME.spice), at each corner of the locked limits, with the same model sections that signoff loads there. ``make liberty`` writes one library for each corner, and ``make verilog`` adds the specify block to each Verilog model. ``make views`` copies both over the committed views in lib/ and verilog/.
+Every cell with a function is characterised with the project's own ngspice runs on the netlist that ``signoff extract`` writes (build/extracted/NAME.spice), at each corner of the locked limits, with the same model sections that signoff loads there. ``make liberty`` writes one library for each corner, and ``make verilog`` adds the specify block to each Verilog model. ``make views`` copies both over the committed views in lib/ and verilog/.
 
 .. list-table::
    :header-rows: 1
@@ -45,6 +45,15 @@ A data rail never makes an output fall, because inputs only rise while PC is hig
 
 Each arc is run in every legal side state that its function allows, and the table holds the slowest side state's delay and the largest output slew of those states. For dr_and2 the clock arc to X_F has five side states, and the arcs from A_F and B_F have two each. In a run, PC rises with the inputs already set for a clock arc. For a data arc, PC rises first (50 ps slew) and the rail arrives 1 ns later. The other inputs return to the spacer during the next precharge.
 
+Static cells
+------------
+
+dr_chk2 has no clock and follows its inputs at all times. Each input rail has a positive-unate combinational arc to DONE and to ERR, with cell_rise, rise_transition, cell_fall and fall_transition tables. An arc is run in every side state, illegal codes included, in which the output follows the rail (DONE from A_T, for example, only with A_F low and pair B not at the spacer). One run for each rail and slew ramps the rail up and down once in each of its six side states in turn, 12 ns apart where an output switches. The table holds the slowest side state's delay and that same state's slew. An output that must hold its level and crosses half the supply stops the build.
+
+These runs use trapezoidal integration, which takes about a fifth fewer steps than the domino runs' gear method. Its current rings after each ramp, so each window ends on a source corner 0.3 ns before the next edge, where ngspice takes a backward Euler step and the standing current is read clean. Against a run with tight tolerances, delays agreed within 0.2 percent, slews within 1.9 percent and energies within 3 percent (a scratch comparison by the helper that wrote the runs, on the schematic at typ_1p20V_25C).
+
+tests/test_characterise.py compares the table's DONE delay from A_T at one grid point with a separate hand-written deck (tests/cases/chk2_done_delay.sp) that runs the three side states and takes the slowest, within 3 percent. Rise and fall differ by about 12 percent there, so a swapped edge fails as well as a factor of 2.
+
 Power, capacitance and leakage
 ------------------------------
 
@@ -54,7 +63,8 @@ Energy is taken from the cell's own VDD source in each run, less the standing cu
 * A data arc's rise_power is its evaluation energy less C V squared.
 * PC's own internal power is the energy of a clock cycle with every input at the spacer, so that no output switches.
 * Pin capacitance is the charge that the input's source delivers over the swing, averaged over the pin's rising and falling edges in every run, at the fastest slew and the lightest load.
-* Leakage is the supply power of a DC operating point in each of the 18 legal static states (PC low or high, each pair at the spacer, 0 or 1). cell_leakage_power is their mean.
+* Leakage is the supply power of a DC operating point in each legal static state of a domino cell (PC low or high, each pair at the spacer, 0 or 1; 18 states for dr_and2), and in all 16 input states of dr_chk2. cell_leakage_power is their mean.
+* A static arc's rise_power is the energy while the output rises less C V squared, and its fall_power the energy while it falls, averaged over the side states.
 
 Note that leakage depends strongly on PC. With PC low, dr_and2 leaks about 170 to 185 pW at typ_1p20V_25C. With PC high and a dynamic node floating, the node settles near 0.8 V (as the retention bench also shows) and the output inverter then draws about 2 uA (2.4 uW). If you stop the clock for long, stop it with PC low.
 
@@ -69,7 +79,7 @@ PC carries min_pulse_width_low, the shortest low pulse after which the cell has 
 
 The outputs carry 0.3 pF and the following cell, PC has the fastest and the slowest table slew, and both word orders (1 then 0, 0 then 1) are run. The width is found by bisection between 0 and 8 ns in 10 steps (about 8 ps), after a first run at 8 ns that must work. The stated value is the working end of the last bracket plus 5 percent, rounded up to 1 ps, so that a rerun of the same definition in another deck still works.
 
-signoff does not simulate min_pulse_width_low. The project's pulse_width benches (benches/pulse_width.py, once with dr_and2 and once with dr_xor2) therefore read the stated value from each corner's library and run their own deck with it and with 0.7 of it. The project's rows dr_and2_pulse_works, dr_and2_pulse_short_fails, dr_xor2_pulse_works and dr_xor2_pulse_short_fails need the first to work and the second to fail.
+signoff does not simulate min_pulse_width_low. The project's pulse_width benches (benches/pulse_width.py, once for each domino cell) therefore read the stated value from each corner's library and run their own deck with it and with 0.7 of it. The project's rows dr_and2_pulse_works, dr_and2_pulse_short_fails, dr_xor2_pulse_works and dr_xor2_pulse_short_fails need the first to work and the second to fail.
 
 .. list-table::
    :header-rows: 1
@@ -104,13 +114,25 @@ signoff does not simulate min_pulse_width_low. The project's pulse_width benches
      - 0.081 V
      - 0.325 V
      - yes
+   * - dr_ao21
+     - typ_1p20V_25C
+     - 3.380 ns
+     - 0.092 V
+     - 0.382 V
+     - yes
+   * - dr_ao21
+     - slow_1p08V_125C
+     - 5.628 ns
+     - 0.082 V
+     - 0.328 V
+     - yes
 
-These figures come from the pulse_width and pulse_width_xor2 benches in the ``signoff run`` of .ci/run on a clean clone of this landing (build/signoff/esdualrail/spec/BENCH/CORNER/command.log). The heavily loaded output's fall sets the width at both corners, as the second review (case S3) expected. The resized cells pull that output down with a 0.40 um NMOS instead of 0.70 um, so the widths grew from the 2.224 ns and 3.306 ns of the first dr_and2. At 0.7 of the width both cells still give the right words, because an output at 0.37 V stays below the following cell's threshold, so the stated width is set by the 0.1 VDD output rule rather than by a wrong word.
+These figures come from the pulse_width, pulse_width_xor2 and pulse_width_ao21 benches in the ``signoff run`` of .ci/run on a clean clone of this landing (build/signoff/esdualrail/spec/BENCH/CORNER/command.log). The heavily loaded output's fall sets the width at both corners, as the second review (case S3) expected. The resized cells pull that output down with a 0.40 um NMOS instead of 0.70 um, so the widths grew from the 2.224 ns and 3.306 ns of the first dr_and2. At 0.7 of the width every cell still gives the right words, because an output at 0.37 V stays below the following cell's threshold, so the stated width is set by the 0.1 VDD output rule rather than by a wrong word.
 
 Thesis comparison
 -----------------
 
-The thesis bench (benches/thesis.py) repeats the comparison of the thesis (Evaluation of Error-Detectable Dual-Rail Domino Circuits, section 2.1) beside the kit's cells, both extracted by signoff extract. Six stages of one cell are chained, each with a fan-out of 4, and the 10 to 90 percent slew at the fifth stage's output drives the timed stage. Delay is 50 to 50 percent. For a domino cell it is the mean of its two evaluations (dr_and2: the series and the parallel tree; dr_xor2: the differing and the equal word), and for a kit cell the mean of the output's rise and fall. Energy is taken from the timed stage's own supply over one full cycle. The domino cell's figure is per cycle, and the kit cell's is its full-cycle energy over its two output transitions (second review, case S5).
+The thesis bench (benches/thesis.py) repeats the comparison of the thesis (Evaluation of Error-Detectable Dual-Rail Domino Circuits, section 2.1) beside the kit's cells, both extracted by signoff extract. Six stages of one cell are chained, each with a fan-out of 4, and the 10 to 90 percent slew at the fifth stage's output drives the timed stage. Delay is 50 to 50 percent. For a domino cell it is the mean of its two evaluations (dr_and2: the series and the parallel tree; dr_xor2: the differing and the equal word; dr_ao21, chained on A2 with A1 = 1 and B1 = 0: the true and the false node, each through a series pair), and for a kit cell the mean of the output's rise and fall. Energy is taken from the timed stage's own supply over one full cycle. The domino cell's figure is per cycle, and the kit cell's is its full-cycle energy over its two output transitions (second review, case S5).
 
 .. list-table::
    :header-rows: 1
@@ -159,16 +181,36 @@ The thesis bench (benches/thesis.py) repeats the comparison of the thesis (Evalu
      - 2.112
      - 2.159
      - at most 2.0, missed
+   * - dr_ao21 delay, true and false node
+     - 142.5 and 152.6 ps
+     - 238.8 and 253.7 ps
+     -
+   * - sg13g2_a21o_1 delay, mean of rise and fall
+     - 127.5 ps
+     - 204.2 ps
+     -
+   * - ao21_delay_ratio
+     - 1.157
+     - 1.206
+     - at most 0.8, missed
+   * - dr_ao21 energy per cycle, sg13g2_a21o_1 per transition
+     - 28.47 and 15.89 fJ
+     - 22.79 and 12.59 fJ
+     -
+   * - ao21_energy_ratio
+     - 1.791
+     - 1.810
+     - at most 2.0, met
 
-These figures come from the thesis bench in the ``signoff run`` of .ci/run on a clean clone of this landing (build/signoff/esdualrail/spec/thesis/CORNER/command.log). It took about 42 CPU-seconds at each corner. tests/test_thesis.py compares the bench's dr_and2 data-arc delays with the typical library at the same slew and load (within 15 percent) and checks the factor of 2 on the kit cell's energy with known energies. dr_ao21 and sg13g2_a21o_1 are not in the bench yet, so the ao21 rows are printed as not measured.
+These figures come from the thesis bench in the ``signoff run`` of .ci/run on a clean clone of this landing (build/signoff/esdualrail/spec/thesis/CORNER/command.log). It took 63 CPU-seconds at typ_1p20V_25C and 68 at slow_1p08V_125C. tests/test_thesis.py compares the bench's dr_and2 data-arc delays with the typical library at the same slew and load (within 15 percent) and checks the factor of 2 on the kit cell's energy with known energies.
 
 Verilog models
 --------------
 
-verilog/NAME.v holds the function, written by hand from the thesis's formulas (Evaluation of Error-Detectable Dual-Rail Domino Circuits, section 1.3). PC low forces both outputs to 0. The specify block between the two marker comments is written by esdualrail.verilog from the typical library, one path for each Liberty arc, with every delay taken at the table's second slew (0.174 ns) and second load (0.0234 pF). Edit the function in verilog/NAME.v and run ``make verilog views`` to refresh the block.
+verilog/NAME.v holds the function, written by hand from the thesis's formulas (Evaluation of Error-Detectable Dual-Rail Domino Circuits, section 1.3). In a domino cell PC low forces both outputs to 0. tests/test_verilog.py runs dr_chk2's model under Icarus Verilog through all 16 input states, the illegal code on one pair beside the spacer on the other among them, and compares DONE and ERR with the two formulas. The specify block between the two marker comments is written by esdualrail.verilog from the typical library, one path for each Liberty arc, with every delay taken at the table's second slew (0.174 ns) and second load (0.0234 pF). Edit the function in verilog/NAME.v and run ``make verilog views`` to refresh the block.
 
 Run time
 --------
 
-The builder runs one ngspice process for each side state and slew, with one thread, each in its own folder under build/characterise/CORNER/CELL/, on as many workers as the machine has cores. It writes build/lib/characterisation.txt with the number of runs and the CPU time of ngspice for each cell and corner. In the ``make all`` that wrote the committed libraries, dr_and2 and dr_xor2 took 308 runs and 10.40 CPU-minutes at both corners (dr_xor2 5.8 of them). The plan allows 30 CPU-minutes for every cell at both corners.
+The builder runs one ngspice process for each side state and slew, with one thread, each in its own folder under build/characterise/CORNER/CELL/, on as many workers as the machine has cores. It writes build/lib/characterisation.txt with the number of runs and the CPU time of ngspice for each cell and corner. A static cell takes one run for each rail and slew, through all its side states. In the ``make all`` that wrote the committed libraries, the four cells took 754 runs and 26.82 CPU-minutes at both corners: dr_and2 4.8, dr_xor2 6.2, dr_ao21 10.8 and dr_chk2 4.9. The plan allows 30 CPU-minutes for every cell at both corners, so the next cells need cheaper runs, for example fewer side states for the data arcs of the wider cells.
 

@@ -54,7 +54,7 @@ esdualrail/hardening.py checks these rules on every built GDS. It runs under KLa
 Domino stage floorplan
 ----------------------
 
-Each half of a domino cell holds, from left to right, the output inverter, the guard ring around that half's tree and a column with the precharge PMOS. The true half lies below the VDD rail and the false half above it. The domino placer (esdualrail/layouts/domino.py) draws every domino cell from the ordered stacks of its cell file, so a layout source only calls it.
+Each half of a domino cell holds, from left to right, the output inverter, the guard ring around that half's tree and a column with the precharge PMOS. The true half lies below the VDD rail and the false half above it. The domino placer (esdualrail/layouts/domino.py) draws every domino cell from the ordered stacks of its cell file, so a layout source only calls it. A layout source may instead pass the slots of both rings as a table, which the placer draws as written with the widths of the cell file, and LVS then compares the table with the schematic (dr_ao21 below).
 
 The guard ring's bottom bar is the tap strip under the VSS rail, and its top bar ends at y = 1.51 um (NW.f). Gate room inside the ring is then y = 0.48 to 0.88 um (pSD.j), so tree devices are single fingers of at most 0.40 um. A gate cannot leave the ring in poly over or under a strip, so the ring is divided into slots. Each slot has a gate contact at its left end and one at its right end, and between them one strip with two gates or two strips with one gate each. The left gate leaves over its strip to the left contact and the right gate leaves under its strip to the right contact. The ring grows in x by one slot for each pair of gates.
 
@@ -233,8 +233,80 @@ dr_and2 and dr_xor2 therefore use the last row: a 1.40 um foot in two 0.70 um fi
      - 19
      - 68.9 um2
      - 43.5 um2, missed
+   * - dr_ao21
+     - 16
+     - 58.1 um2
+     - 38.1 um2, missed
+   * - dr_chk2
+     - 9
+     - 32.7 um2
+     - none
+
+dr_ao21
+~~~~~~~
+
+dr_ao21 computes the dot operator's generate term X = (A1 & A2) | B1, where A1 is P, A2 is the generate term of the group below and B1 is G. Above the first level of a lookahead tree, and on a chained carry-in, A2 arrives last, so the true tree's series pair has A2_T at the dynamic node, where it finds the node below already discharged once A1_T is on. At the first level A1 is P from dr_xor2 and arrives after G from dr_and2, and there the A1 arc is about 3 percent slower than with A1_T at the node (review case N3). The false tree is B1_F in series with A1_F and A2_F in parallel, and B1_F sits at the foot, so that the parallel pair hangs straight from the dynamic node. In a reviewer's scratch runs of the placer work, DYN_F kept 0.77 V at slow_1p08V_125C with B1_F at the foot against 0.73 V with B1_F at the node, and the cell was one site narrower. Its layout source holds the placer's slots as a table, so that a later change to the search cannot move its devices. tests/test_layout.py checks that the table is still the search's own choice.
+
+dr_ao21 was sized by the same thesis-bench runs as dr_and2, chained on A2 with A1 = 1 and B1 = 0 beside sg13g2_a21o_1 at typ_1p20V_25C, with the retention deck at both corners (A2_T and B1_F high). These were scratch runs of 2026-12-20 made from the bench's own functions on cells extracted with signoff extract, and their folders were not kept. The trees stay at 0.40 um and the inverter and precharge PMOS at the sizes of dr_and2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node device of the true series pair
+     - Foot
+     - Sites
+     - Delay ratio
+     - Energy ratio
+     - Output at 400 us, slow
+   * - A1_T
+     - 1.40 um, 2 fingers
+     - 16
+     - 1.202
+     - 1.82
+     - 0.030 %
+   * - A1_T
+     - 2.10 um, 3 fingers
+     - 18
+     - 1.178
+     - 1.84
+     - 0.030 %
+   * - A1_T
+     - 2.80 um, 4 fingers
+     - 18
+     - 1.166
+     - 1.86
+     - 0.030 %
+   * - A1_T, inverter NMOS 0.30 um
+     - 1.40 um, 2 fingers
+     - 16
+     - 1.182
+     - 1.79
+     - 0.039 %
+   * - A2_T
+     - 2.10 um, 3 fingers
+     - 18
+     - 1.136
+     - 1.82
+     - 0.030 %
+   * - A2_T
+     - 1.40 um, 2 fingers
+     - 16
+     - 1.157
+     - 1.79
+     - 0.030 %
+
+The first row of the A1_T order repeats the thesis bench's own figure of that cell in a ``signoff sim`` run (1.2017). A wider foot gains 2 percent for two more sites, and a 0.30 um inverter NMOS costs precharge time (Sizes above), so dr_ao21 uses the last row: A2_T at the node, a 1.40 um foot in two fingers, an inverter of NMOS 0.40 um and PMOS 1.24 um and a 0.50 um precharge PMOS, on 16 sites.
+
+Static cell floorplan
+---------------------
+
+dr_chk2 is static CMOS and has no dynamic node, so it has no guard ring and only DR.T1 applies. DONE is an OAI22 and an inverter in the lower half, and ERR an AOI22 and an inverter in the upper half, mirrored about the VDD rail. The static drawer (esdualrail/layouts/static.py) draws both halves from a table in the layout source, which names the gate columns (A_F, A_T, B_T and B_F from the left) and, for each half, the diffusion nets beside and between the columns in its NMOS and PMOS strip. It takes each device's width from the cell file and stops with a LayoutError when the table draws a device that the cell file lacks, or leaves one out.
+
+Each gate column carries the NMOS and the PMOS of one input in both halves. Its contact sits on an upright Metal1 pin bar over the nearest Metal2 track, across the Metal1 tracks at 1.68 and 2.10 um, and a Metal2 jumper along that track joins the two halves across the VDD rail. Contacts drop to their rail or run on Metal1 to a row beside their strip, one row between the strip and the gate contacts and one between the strip and the rail. The inverted net (DONE_B or ERR_B) climbs on one Metal1 column between the gate and the inverter and carries the inverter's gate contact. The rows beside the rails keep the wide-metal space of M1.e (0.22 um).
+
+The gates use NMOS of 0.42 um and PMOS of 0.70 um and the inverters NMOS of 0.42 um and PMOS of 0.84 um, all single fingers. The cell is 9 sites wide. A static cell holds one two-pair gate in each half, whose gate columns each drive a device in all four strips (review case N2). Wider checks are trees of dr_chk2 outputs merged by kit gates.
 
 Evaluation time
 ---------------
 
-The cells have no keeper. PC may stay high for at most 400 us with the inputs at the spacer. The retention bench (benches/retention.sp) holds dr_and2 and dr_xor2 there at both corners with A_T high and every other input low, so that each true node shares its charge with the node under A_T, and gates the outputs at 10 percent of VDD. In the ``signoff run`` of .ci/run on a clean clone of this landing, the false node of dr_and2 fell to 0.838 V at typ_1p20V_25C and 0.839 V at slow_1p08V_125C, where the precharge PMOS's own leakage holds it. The highest output was 0.21 percent of VDD (typ) and 0.03 percent (slow) for dr_and2, and below 0.005 percent for dr_xor2. A 0.30 um precharge PMOS does not hold the node (Sizes), so every new domino cell joins this bench.
+The cells have no keeper. PC may stay high for at most 400 us with the inputs at the spacer. The retention bench (benches/retention.sp) holds each domino cell there at both corners and gates the outputs at 10 percent of VDD. dr_and2 and dr_xor2 have A_T high and every other input low, so that each true node shares its charge with the node under A_T. dr_ao21 has A1_T and B1_F high, which leaves two off devices under each of its nodes. In scratch runs over nine input states of dr_ao21 on its extracted netlist (2026-12-20, folders not kept), that state gave the highest output at typ_1p20V_25C (0.108 percent of VDD, against 0.086 percent with A2_T and B1_F) and one within 2 percent of the highest at slow_1p08V_125C (0.0297 against 0.0302 percent). The reviewer's run over all 27 legal words agreed (review case N3). In the ``signoff run`` of .ci/run on a clean clone of this landing, the false node of dr_and2 fell to 0.838 V at typ_1p20V_25C and 0.839 V at slow_1p08V_125C, where the precharge PMOS's own leakage holds it. The highest output was 0.21 percent of VDD (typ) and 0.03 percent (slow) for dr_and2, 0.11 and 0.03 percent for dr_ao21, and below 0.005 percent for dr_xor2. A 0.30 um precharge PMOS does not hold the node (Sizes), so every new domino cell joins this bench.

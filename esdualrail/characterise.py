@@ -1,4 +1,4 @@
-# Domino cell characterisation
+# Domino and static cell characterisation
 
 import math
 import os
@@ -21,6 +21,12 @@ SETTLE = 6e-9
 ARRIVAL = 1e-9
 MAX_STEP = 100e-12
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
+
+# Static cell runs
+STATIC_SETTLE = 12e-9
+STATIC_MAX_STEP = 1e-9
+STATIC_GUARD = 0.3e-9
+STATIC_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16"
 
 # Precharge width search
 PULSE_LIMIT = 8e-9
@@ -45,8 +51,8 @@ def node(pin, index):
     return f"{pin.lower()}_{index}"
 
 
-def pwl(points):
-    return "PWL(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
+def pwl(points, digits=6):
+    return "PWL(" + " ".join(f"{time:.{digits}g} {volts:.6g}" for time, volts in points) + ")"
 
 
 def edges(vdd, level, changes):
@@ -64,6 +70,8 @@ def edges(vdd, level, changes):
 class Trial:
     """One ngspice run: every slew and load of the tables, each in its own instance."""
 
+    max_step = MAX_STEP
+    options = OPTIONS
     cell: object
     corner: corners.Corner
     name: str
@@ -124,8 +132,8 @@ class Trial:
             lines += [f"C{node(pin, index)} {node(pin, index)} 0 {load:.6g}" for pin in cell.FUNCTION]
             saves += [f"v({node(pin, index)})" for pin in cell.FUNCTION]
             saves += [f"v({node(self.moving, index)})", f"i(Vvdd_{index})", f"i(V{node(self.moving, index)})"]
-        lines += [f".option {OPTIONS}", ".control", f"save {' '.join(saves)}",
-                  f"tran 1p {self.times['end']:.12g} 0 {MAX_STEP:g}", "set wr_singlescale",
+        lines += [f".option {self.options}", ".control", f"save {' '.join(saves)}",
+                  f"tran 1p {self.times['end']:.12g} 0 {self.max_step:g}", "set wr_singlescale",
                   f"wrdata {self.run_name}.txt {' '.join(saves)}", "quit", ".endc", ".end", ""]
         return "\n".join(lines), len(saves)
 
@@ -150,6 +158,8 @@ class Point:
     precharge_energy: float = 0.0
     rise_charge: float = 0.0
     fall_charge: float = 0.0
+    rise_energy: float = None  # static cells only, so that a missing one cannot pass as zero
+    fall_energy: float = None
 
 
 def measure(trial, data):
@@ -210,9 +220,149 @@ def word_name(state):
     return "".join(str(level) for _, level in sorted(state))
 
 
+# Static cells
+
+@dataclass
+class StaticTrial(Trial):
+    """One ngspice run of a static cell: one rail rises and falls in each of its side states in turn."""
+
+    states: tuple = ()
+    max_step = STATIC_MAX_STEP
+    options = STATIC_OPTIONS
+
+    def schedule(self):
+        quick, half = ramp(QUICK_SLEW), ramp(self.slew) / 2
+        segments, at = [], START
+        for index, state in enumerate(self.states):
+            # wait out a side change only where it switches an output
+            before = self.states[index - 1] if index else state
+            quiet = all(logic.output_level(self.cell, pin, state) == logic.output_level(self.cell, pin, before)
+                        for pin in self.cell.FUNCTION)
+            rise = picoseconds(at + quick + (ARRIVAL if quiet else STATIC_SETTLE) + half)
+
+            # end each window a quick ramp ahead of the next edge, so that its last point holds the standing current
+            fall = picoseconds(rise + 2 * half + STATIC_SETTLE + quick)
+            segments.append({"change": picoseconds(at + quick / 2), "rise": rise, "fall": fall,
+                             "rise_window": (rise - half, rise + half + STATIC_SETTLE),
+                             "fall_window": (fall - half, fall + half + STATIC_SETTLE)})
+            at = fall + half + STATIC_SETTLE + quick
+        self.times = {"segments": segments, "end": picoseconds(at)}
+        return self.times
+
+    def sources(self, index, slew):
+        vdd, segments = self.corner.vdd, self.times["segments"]
+        lines = []
+        for pin in logic.data_rails(self.cell):
+            if pin == self.moving:
+                points = edges(vdd, 0, [(segment[edge], slew) for segment in segments for edge in ("rise", "fall")])
+
+                # Trapezoidal integration rings in the currents after each ramp. Place a corner just before each
+                # window's end, where ngspice takes a backward Euler step, so that the last point holds the true
+                # standing current.
+                points = sorted(points + [(segment[f"{edge}_window"][1] - STATIC_GUARD, vdd * (edge == "rise"))
+                                          for segment in segments for edge in ("rise", "fall")])
+            else:
+                levels = [state[pin] for state in self.states]
+                changes = [(segment["change"], QUICK_SLEW) for segment, level, before
+                           in zip(segments[1:], levels[1:], levels) if level != before]
+                points = edges(vdd, levels[0], changes)
+
+            # write times to the femtosecond, since runs last over 100 ns and the fastest ramp is 31 ps
+            lines.append(f"V{node(pin, index)} {node(pin, index)} 0 {pwl(points, 9)}")
+        return lines
+
+
+def static_name(output, related, state):
+    return f"{output.lower()}_{related.lower()}_{word_name(state)}"
+
+
+def side_order(cell, states):
+    """The side states in the order that switches the fewest outputs, then the fewest rails, between them."""
+
+    def cost(state, last):
+        outputs = sum(logic.output_level(cell, pin, state) != logic.output_level(cell, pin, last) for pin in cell.FUNCTION)
+        return outputs, sum(state[rail] != last[rail] for rail in state)
+
+    # walk greedily from each state in turn and keep the cheapest walk
+    best, best_cost = None, None
+    for first in states:
+        left, walk, total = [state for state in states if state is not first], [first], (0, 0)
+        while left:
+            chosen = min(left, key=lambda state: cost(state, walk[-1]))
+            step = cost(chosen, walk[-1])
+            total = (total[0] + step[0], total[1] + step[1])
+            left.remove(chosen)
+            walk.append(chosen)
+        if best_cost is None or total < best_cost:
+            best, best_cost = walk, total
+    return tuple(best)
+
+
+def static_trials(cell, corner):
+    """Every run of a static cell at one corner: one for each rail at each slew, through all its side states."""
+    arcs = logic.static_arcs(cell)
+    found = []
+    for rail in logic.data_rails(cell):
+        states = []
+        for arc in arcs:
+            states += [dict(state) for state in arc.states if arc.related == rail and dict(state) not in states]
+        if states:
+            found += [StaticTrial(cell, corner, f"static_{rail.lower()}", "static", {}, rail, slew,
+                                  states=side_order(cell, states)) for slew in SLEWS]
+    return found
+
+
+def holds(time, volts, vdd, high, start, stop):
+    """Whether an output that must not switch stays on its own side of half the supply."""
+    return waves.stays_low(time, vdd - volts if high else volts, vdd, start, stop)
+
+
+def measure_static(trial, data):
+    """{point name: [Point] for each load} of every output that follows the rail in each side state."""
+    cell, vdd = trial.cell, trial.corner.vdd
+    outputs = list(cell.FUNCTION)
+    time, columns, found = data[:, 0], len(outputs) + 3, {}
+    if data.shape[1] != 1 + columns * len(LOADS):
+        raise CharacterisationError(f"{cell.NAME} {trial.run_name}: {data.shape[1]} columns, "
+                                    f"expected {1 + columns * len(LOADS)}")
+    for state, segment in zip(trial.states, trial.times["segments"]):
+        rising, falling = segment["rise_window"], segment["fall_window"]
+        before = {pin: logic.output_level(cell, pin, state) for pin in outputs}
+        after = {pin: logic.output_level(cell, pin, {**state, trial.moving: 1}) for pin in outputs}
+        following = [pin for pin in outputs if after[pin] and not before[pin]]
+        if not following:
+            raise CharacterisationError(f"{cell.NAME} {trial.run_name}: no output follows {trial.moving} "
+                                        f"in the side state {word_name(state.items())}")
+        for index in range(len(LOADS)):
+            part = data[:, 1 + index * columns:1 + (index + 1) * columns]
+            rails, stimulus, supply, source = dict(zip(outputs, part.T)), part[:, -3], part[:, -2], part[:, -1]
+            try:
+                for pin in outputs:
+                    if pin in following:
+                        continue
+                    if not (holds(time, rails[pin], vdd, before[pin], *rising)
+                            and holds(time, rails[pin], vdd, before[pin], *falling)):
+                        raise waves.MeasureError(f"{pin} switches, and it must hold its level")
+                for pin in following:
+                    point = Point()
+                    point.rise = waves.delay(time, stimulus, rails[pin], vdd, True, True, *rising)
+                    point.fall = waves.delay(time, stimulus, rails[pin], vdd, False, False, *falling)
+                    point.rise_energy = -vdd * waves.charge(time, supply, *rising)
+                    point.fall_energy = -vdd * waves.charge(time, supply, *falling)
+                    point.rise_charge = -waves.charge(time, source, *rising)
+                    point.fall_charge = waves.charge(time, source, *falling)
+                    found.setdefault(static_name(pin, trial.moving, state.items()), []).append(point)
+            except waves.MeasureError as error:
+                raise CharacterisationError(f"{cell.NAME} {trial.run_name} side state {word_name(state.items())} "
+                                            f"load {index} at {trial.corner.name}: {error}") from None
+    return found
+
+
 # Leakage
 
 def leakage_states(cell):
+    if cell.CLOCK is None:
+        return logic.states(cell)
     return [{cell.CLOCK: clock, **word} for clock in (0, 1) for word in logic.words(cell)]
 
 
@@ -400,7 +550,10 @@ def characterise(jobs, folder, workers=None):
         deck, count = trial.deck(netlist)
         run = ngspice.run(deck, folder / trial.corner.name / trial.cell.NAME / trial.run_name, trial.run_name)
         recorders[trial.cell.NAME, trial.corner.name](run)
-        return measure(trial, ngspice.read_columns(run.folder / f"{trial.run_name}.txt", count))
+        data = ngspice.read_columns(run.folder / f"{trial.run_name}.txt", count)
+        if trial.kind == "static":
+            return measure_static(trial, data)
+        return {trial.name: measure(trial, data)}
 
     def leak(cell, corner, netlist):
         states = leakage_states(cell)
@@ -413,41 +566,60 @@ def characterise(jobs, folder, workers=None):
         futures = {}
         for cell, corner, netlist in jobs:
             key = (cell.NAME, corner.name)
+            static = cell.CLOCK is None
             futures[key] = {
-                "trials": [(trial, pool.submit(simulate, trial, netlist)) for trial in trials(cell, corner)],
+                "trials": [(trial, pool.submit(simulate, trial, netlist))
+                           for trial in (static_trials if static else trials)(cell, corner)],
                 "leakage": pool.submit(leak, cell, corner, netlist),
-                "pulse": pool.submit(pulse_width, cell, corner, netlist, folder / corner.name / cell.NAME,
-                                     recorders[key]),
+                "pulse": None if static else pool.submit(pulse_width, cell, corner, netlist,
+                                                         folder / corner.name / cell.NAME, recorders[key]),
             }
         results = {}
         for cell, corner, netlist in jobs:
             key = (cell.NAME, corner.name)
             parts = futures[key]
-            points = {}
-            for trial, future in parts["trials"]:
-                points.setdefault(trial.name, [None] * len(instances()))
-                row = SLEWS.index(trial.slew)
-                points[trial.name][row * len(LOADS):(row + 1) * len(LOADS)] = future.result()
+            points = gather([(trial, future.result()) for trial, future in parts["trials"]])
+            pulse = parts["pulse"].result() if parts["pulse"] else None
             results[key] = Result(cell, corner, points, [trial for trial, _ in parts["trials"] if trial.slew == SLEWS[0]],
-                                  parts["leakage"].result(), parts["pulse"].result(), 0, 0.0)
+                                  parts["leakage"].result(), pulse, 0, 0.0)
     for key, result in results.items():
         result.runs, result.cpu_seconds = recorders[key].runs, recorders[key].cpu
     return results
 
 
+def gather(measured):
+    """{point name: [Point] over every slew and load} from each trial's {point name: [Point] for each load}."""
+    points = {}
+    for trial, found in measured:
+        row = SLEWS.index(trial.slew)
+        for name, loads in found.items():
+            if len(loads) != len(LOADS):
+                raise CharacterisationError(f"{trial.run_name}: {len(loads)} loads measured for {name}")
+            points.setdefault(name, [None] * len(instances()))
+            points[name][row * len(LOADS):(row + 1) * len(LOADS)] = loads
+    for name, found in points.items():
+        if missing := [index for index, point in enumerate(found) if point is None]:
+            raise CharacterisationError(f"{name}: no measurement at {len(missing)} of {len(found)} table points")
+    return points
+
+
 # Tables
 
-def slowest_tables(result, arc, edge):
-    """(delay table, transition table) of an arc: the slowest side state's delay and the largest slew."""
+def slowest_tables(result, arc, edge, own_slew=False):
+    """(delay table, transition table) of an arc: the slowest side state's delay, and the largest slew or,
+    with own_slew, the slowest state's own slew."""
     names = arc_trials(result, arc)
     delays, slews = [], []
     for index in range(len(instances())):
         candidates = []
         for name in names:
             measured = getattr(result.points[name][index], edge)
+            if measured is None:
+                raise CharacterisationError(f"{name}: no {edge} measured at table point {index}")
             candidates.append((name, measured[0], measured[1]))
-        delays.append(waves.slowest(candidates)[1])
-        slews.append(max(candidate[2] for candidate in candidates))
+        slowest = waves.slowest(candidates)
+        delays.append(slowest[1])
+        slews.append(slowest[2] if own_slew else max(candidate[2] for candidate in candidates))
     return reshape(delays), reshape(slews)
 
 
@@ -456,6 +628,8 @@ def reshape(values):
 
 
 def arc_trials(result, arc):
+    if result.cell.CLOCK is None:
+        return [static_name(arc.output, arc.related, state) for state in arc.states]
     if arc.related == result.cell.CLOCK:
         return ["clock_" + word_name(state) for state in arc.states]
     return [f"data_{arc.related.lower()}_{word_name(state)}" for state in arc.states]
@@ -468,3 +642,11 @@ def mean_table(result, names, pick):
 
 def load_of(index):
     return instances()[index][1]
+
+
+def energy_of(point, edge):
+    """The supply energy of a static cell's point while its output rises or falls."""
+    energy = getattr(point, f"{edge}_energy")
+    if energy is None:
+        raise CharacterisationError(f"no {edge} energy was measured")
+    return energy

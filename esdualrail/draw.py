@@ -141,14 +141,18 @@ class Shapes:
             return outer + self.cut + self.cut_to_gate
         return self.d.rule("Act_c") if end else self.poly_space
 
-    def pieces(self, x0, items):
-        """Place the source/drain pieces and gates of a strip along x."""
+    def pieces(self, x0, items, mid_width=None):
+        """Place the source/drain pieces and gates of a strip along x.
+
+        mid_width widens the uncontacted middle pieces, so that two strips keep their gates at one x."""
         placed = []
         x = x0
         for index, item in enumerate(items):
             if item[0] == "sd":
                 end = index in (0, len(items) - 1)
                 width = self.sd_width(item[2], end)
+                if mid_width is not None and not end and not item[2]:
+                    width = max(width, mid_width)
             else:
                 width = self.gate_length
             centre = None
@@ -164,13 +168,13 @@ class Shapes:
         return placed
 
     def strip(self, kind, x0, y0, y1, items, contacts=None, endcap_low=None,
-              endcap_high=None):
+              endcap_high=None, mid_width=None):
         """Draw a diffusion strip of alternating source/drain pieces and gates.
 
         items is a list of ("sd", net, contacted) and ("g", net) in order of x.
         Returns the x ranges of every piece and the contact centres."""
         d = self.d
-        placed = self.pieces(x0, items)
+        placed = self.pieces(x0, items, mid_width)
         x1 = placed[-1][2]
         d.rect(DIFFUSION[kind], x0, y0, x1, y1)
 

@@ -60,6 +60,55 @@ def domino_cell(result):
             "leakage": leakage, "pins": pins}
 
 
+def static_cell(result):
+    cell, vdd = result.cell, result.corner.vdd
+    arcs = logic.static_arcs(cell)
+    pins = []
+
+    # input capacitance from both edges of every side state at the fastest slew and lightest load
+    charges = {rail: [] for rail in logic.data_rails(cell)}
+    for arc in arcs:
+        for name in characterise.arc_trials(result, arc):
+            point = result.points[name][0]
+            charges[arc.related] += [point.rise_charge / vdd, point.fall_charge / vdd]
+    for rail in logic.data_rails(cell):
+        pins.append({"name": rail, "direction": "input", "capacitance": mean(charges[rail])})
+
+    # internal energy, less the load's charge where the supply delivers it
+    def rise_energy(point, index):
+        return characterise.energy_of(point, "rise") - characterise.load_of(index) * vdd ** 2
+
+    def fall_energy(point, index):
+        return characterise.energy_of(point, "fall")
+
+    for output in cell.FUNCTION:
+        timing, power = [], []
+        for arc in [a for a in arcs if a.output == output]:
+            entry = {"related": arc.related}
+
+            # take each slew from the side state that sets the delay, so that the two tables agree
+            entry["cell_rise"], entry["rise_transition"] = characterise.slowest_tables(result, arc, "rise", True)
+            entry["cell_fall"], entry["fall_transition"] = characterise.slowest_tables(result, arc, "fall", True)
+            timing.append(entry)
+            names = characterise.arc_trials(result, arc)
+            power.append({"related": arc.related, "rise_power": characterise.mean_table(result, names, rise_energy),
+                          "fall_power": characterise.mean_table(result, names, fall_energy)})
+        pins.append({"name": output, "direction": "output", "function": logic.liberty_function(cell.FUNCTION[output]),
+                     "max_capacitance": max(LOADS), "timing": timing, "power": power})
+
+    leakage = [(characterise.when(state), watts) for state, watts in result.leakage]
+    return {"name": cell.NAME, "area": area(cell), "cell_leakage": mean([watts for _, watts in leakage]),
+            "leakage": leakage, "pins": pins}
+
+
+def describe(cell, results, corner):
+    if cell.CLOCK:
+        return domino_cell(results[cell.NAME, corner.name])
+    if cell.FUNCTION:
+        return static_cell(results[cell.NAME, corner.name])
+    return plain_cell(cell)
+
+
 def mean(values):
     if not values:
         raise CharacterisationError("no value to average")
@@ -74,8 +123,10 @@ def report(results, seconds):
     lines = ["Characterisation report, written by esdualrail.liberty", ""]
     total_runs, total_cpu = 0, 0.0
     for (name, corner), result in sorted(results.items()):
-        lines.append(f"{name} at {corner}: {result.runs} ngspice runs, {result.cpu_seconds:.1f} CPU-seconds, "
-                     f"min_pulse_width_low of {result.cell.CLOCK} {result.pulse * 1e12:.1f} ps")
+        line = f"{name} at {corner}: {result.runs} ngspice runs, {result.cpu_seconds:.1f} CPU-seconds"
+        if result.cell.CLOCK:
+            line += f", min_pulse_width_low of {result.cell.CLOCK} {result.pulse * 1e12:.1f} ps"
+        lines.append(line)
         total_runs += result.runs
         total_cpu += result.cpu_seconds
     lines += ["", f"total: {total_runs} ngspice runs, {total_cpu / 60:.2f} CPU-minutes of ngspice "
@@ -99,7 +150,7 @@ def main(argv=None):
         loaded = [cells.load(name) for name in args.cells]
         jobs = []
         for cell in loaded:
-            if cell.CLOCK is None:
+            if cell.CLOCK is None and not cell.FUNCTION:
                 continue
             logic.check(cell)
             netlist = Path(args.extracted, f"{cell.NAME}.spice").resolve()
@@ -111,8 +162,7 @@ def main(argv=None):
         out.mkdir(parents=True, exist_ok=True)
         for corner in corner_list:
             library = f"esdualrail_{corner.name}"
-            described = [domino_cell(results[cell.NAME, corner.name]) if cell.CLOCK else plain_cell(cell)
-                         for cell in loaded]
+            described = [describe(cell, results, corner) for cell in loaded]
             header = (f"{library}: written by esdualrail.liberty from ngspice runs on the netlists of "
                       f"signoff extract; do not edit.")
             text = libfile.write(library, corner, described, SLEWS, LOADS, header)

@@ -105,7 +105,15 @@ def words(cell):
     return found
 
 
+def states(cell):
+    """Every assignment of the data rails, illegal codes included, in a fixed order."""
+    rails = data_rails(cell)
+    return [dict(zip(rails, levels)) for levels in itertools.product((0, 1), repeat=len(rails))]
+
+
 def output_level(cell, output, levels, clock=1):
+    if cell.CLOCK is None:
+        return evaluate(cell.FUNCTION[output], levels)
     return evaluate(cell.FUNCTION[output], {**levels, cell.CLOCK: clock})
 
 
@@ -132,12 +140,27 @@ def data_arcs(cell):
     return found
 
 
+def static_arcs(cell):
+    """For each output and rail of a static cell, the states with that rail low in which the output follows it."""
+    found = []
+    for output in cell.FUNCTION:
+        for rail in data_rails(cell):
+            follows = [tuple(sorted(state.items())) for state in states(cell)
+                       if not state[rail] and not output_level(cell, output, state)
+                       and output_level(cell, output, {**state, rail: 1})]
+            if follows:
+                found.append(Arc(output, rail, tuple(follows)))
+    return found
+
+
 def is_legal(cell, levels):
     return all(not (levels[true] and levels[false]) for true, false in cell.PAIRS)
 
 
 def check(cell):
     """Every output's function reads only the clock and the data rails, and a clock low gives the spacer."""
+    if cell.CLOCK is None:
+        return check_static(cell)
     pins = {cell.CLOCK, *data_rails(cell)}
     for output, expression in cell.FUNCTION.items():
         if unknown := set(WORD.findall(expression)) - pins:
@@ -145,3 +168,19 @@ def check(cell):
         for word in words(cell):
             if output_level(cell, output, word, clock=0):
                 raise LogicError(f"{cell.NAME}: {output} is high with {cell.CLOCK} low")
+
+
+def check_static(cell):
+    """Every output of a static cell reads only the data rails and never falls when a rail rises."""
+    rails = data_rails(cell)
+    for output, expression in cell.FUNCTION.items():
+        if unknown := set(WORD.findall(expression)) - set(rails):
+            raise LogicError(f"{cell.NAME}: {output} reads {', '.join(sorted(unknown))}, which is no data rail")
+
+        # refuse a negative unate output, since the Liberty writer states every arc positive unate
+        for state in states(cell):
+            for rail in rails:
+                if not state[rail] and output_level(cell, output, state) \
+                        and not output_level(cell, output, {**state, rail: 1}):
+                    raise LogicError(f"{cell.NAME}: {output} falls when {rail} rises, and only positive unate "
+                                     "outputs are written")

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from esdualrail import characterise, corners, libfile, logic, ngspice
-from esdualrail.cells import dr_and2
+from esdualrail import characterise, corners, libfile, liberty, logic, ngspice
+from esdualrail.cells import dr_and2, dr_chk2
 from esdualrail.characterise import LOADS, SLEWS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,6 +19,8 @@ CASES = ROOT / "tests" / "cases"
 NETLIST = ROOT / "build" / "extracted" / "dr_and2.spice"
 LIBRARY = ROOT / "build" / "lib" / "esdualrail_typ_1p20V_25C.lib"
 DECK = CASES / "liberty_and2_delay.sp"
+CHK2_NETLIST = ROOT / "build" / "extracted" / "dr_chk2.spice"
+CHK2_DECK = CASES / "chk2_done_delay.sp"
 CORNER = corners.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 VDD = CORNER.vdd
 NS = 1e-9
@@ -299,6 +301,406 @@ def test_deck_of_one_clock_trial():
     assert f"wrdata {trial.run_name}.txt" in deck
 
 
+# Static cell runs
+
+QUICK = characterise.ramp(characterise.QUICK_SLEW)
+
+
+def static_trial(rail="A_T", slew=SLEWS[1]):
+    trial = next(trial for trial in characterise.static_trials(dr_chk2, CORNER)
+                 if trial.moving == rail and trial.slew == slew)
+    trial.schedule()
+    return trial
+
+
+def test_static_trials_of_dr_chk2():
+    found = characterise.static_trials(dr_chk2, CORNER)
+    assert len(found) == 4 * len(SLEWS)
+    arcs = logic.static_arcs(dr_chk2)
+    for trial in found:
+        expected = {tuple(sorted(state)) for arc in arcs if arc.related == trial.moving for state in arc.states}
+        states = [tuple(sorted(state.items())) for state in trial.states]
+        print(f"{trial.run_name}: {' '.join(characterise.word_name(state) for state in states)}")
+        assert len(states) == len(set(states)) == 6
+        assert set(states) == expected
+        assert all(state[trial.moving] == 0 for state in trial.states)
+
+
+def output_changes(states):
+    levels = [[logic.output_level(dr_chk2, pin, state) for pin in dr_chk2.FUNCTION] for state in states]
+    return sum(before != after for before, after in zip(levels, levels[1:]))
+
+
+@pytest.mark.parametrize("rail", ["A_T", "A_F", "B_T", "B_F"])
+def test_side_order_switches_the_outputs_twice(rail):
+    # one side state holds ERR high and two hold DONE high, so two output changes are the least
+    states = static_trial(rail).states
+    assert output_changes(states) == 2
+    assert output_changes(characterise.side_order(dr_chk2, list(reversed(states)))) == 2
+
+
+@pytest.mark.parametrize("slew", [SLEWS[0], SLEWS[-1]])
+def test_static_schedule_keeps_every_edge_in_its_window(slew):
+    trial = static_trial("A_T", slew)
+    half = characterise.ramp(slew) / 2
+    segments = trial.times["segments"]
+    for index, segment in enumerate(segments):
+        rising, falling = segment["rise_window"], segment["fall_window"]
+        assert rising[0] == segment["rise"] - half and falling[0] == segment["fall"] - half
+
+        # allow the rounding of each edge to the picosecond in the gaps between windows and edges
+        assert rising[1] <= segment["fall"] - half - QUICK + 1 * PS
+        assert segment["change"] + QUICK / 2 <= rising[0]
+        if index:
+            assert segments[index - 1]["fall_window"][1] <= segment["change"] - QUICK / 2 + 1 * PS
+
+        # wait out a side change that switches an output, and only such a change
+        switched = index and any(logic.output_level(dr_chk2, pin, trial.states[index]) !=
+                                 logic.output_level(dr_chk2, pin, trial.states[index - 1]) for pin in dr_chk2.FUNCTION)
+        wait = rising[0] - segment["change"] - QUICK / 2
+        assert wait == pytest.approx(characterise.STATIC_SETTLE if switched else characterise.ARRIVAL, abs=1 * PS)
+    assert trial.times["end"] >= segments[-1]["fall_window"][1] + QUICK - 1 * PS
+
+
+def pwl_points(line):
+    numbers = [float(word) for word in re.search(r"PWL\((.*)\)", line)[1].split()]
+    return np.array(numbers[::2]), np.array(numbers[1::2])
+
+
+def test_deck_of_one_static_trial():
+    trial = characterise.StaticTrial(dr_chk2, corners.typical(), "static_a_t", "static", {}, "A_T", SLEWS[2],
+                                     states=static_trial().states)
+    deck, count = trial.deck(NETLIST)
+    lines = deck.splitlines()
+    assert count == 5 * len(LOADS)
+    assert re.search(r"^tran 1p \S+ 0 1e-09$", deck, re.MULTILINE)
+    assert f".option {characterise.STATIC_OPTIONS}" in lines
+    instances = [line for line in lines if line.startswith("X")]
+    assert instances == [f"X{index} a_t_{index} a_f_{index} b_t_{index} b_f_{index} done_{index} err_{index} "
+                         f"vdd_{index} 0 dr_chk2" for index in range(len(LOADS))]
+
+    # check every source in the middle of each window, and the side rails at each window's ends
+    for index in range(len(LOADS)):
+        for rail in ("A_T", "A_F", "B_T", "B_F"):
+            times, volts = pwl_points(next(line for line in lines if line.startswith(f"V{rail.lower()}_{index} ")))
+            for state, segment in zip(trial.states, trial.times["segments"]):
+                for edge, level in (("rise", 1), ("fall", 0)):
+                    start, stop = segment[f"{edge}_window"]
+                    expected = level if rail == "A_T" else state[rail]
+                    assert np.interp((start + stop) / 2, times, volts) == pytest.approx(VDD * expected)
+                if rail != "A_T":
+                    assert np.interp(segment["rise_window"][0], times, volts) == pytest.approx(VDD * state[rail])
+                    assert np.interp(segment["fall_window"][1], times, volts) == pytest.approx(VDD * state[rail])
+            if rail == "A_T":
+                ramps = [later - earlier for earlier, later, low, high in zip(times, times[1:], volts, volts[1:])
+                         if low != high]
+                assert ramps == pytest.approx([characterise.ramp(SLEWS[2])] * 12, abs=1e-15)
+
+                # check the corner just before each window's end
+                for segment in trial.times["segments"]:
+                    for edge in ("rise", "fall"):
+                        guard = segment[f"{edge}_window"][1] - characterise.STATIC_GUARD
+                        assert np.min(np.abs(times - guard)) < 1e-15
+
+
+# Measurement of one static trial
+
+RISE_SLEW, FALL_SLEW = 100 * PS, 150 * PS
+STANDING = 1e-6
+
+
+def rise_delay(load):
+    return (200 + 50 * load) * PS
+
+
+def fall_delay(load):
+    return (300 + 50 * load) * PS
+
+
+def pulse_current(time, windows, sizes):
+    """A current of the window's size for 0.2 ns from 0.1 ns into each window."""
+    current = np.zeros_like(time)
+    for (start, _), amount in zip(windows, sizes):
+        current[(time >= start + 0.1 * NS) & (time < start + 0.3 * NS)] = amount
+    return current
+
+
+def static_run(trial, change=None):
+    """Data of every load: the following output answers each edge after a delay that grows with the load,
+    the other output holds its level, and change(column name, load, time, volts) may spoil a column."""
+    times, vdd = trial.times, VDD
+    time = np.arange(0.0, times["end"], 2 * PS)
+    half = characterise.ramp(trial.slew) / 2
+    columns = [time]
+    for load in range(len(LOADS)):
+        stimulus = [(0.0, 0.0)]
+        knots = {pin: [(0.0, vdd * logic.output_level(dr_chk2, pin, trial.states[0]))] for pin in dr_chk2.FUNCTION}
+        for state, segment in zip(trial.states, times["segments"]):
+            stimulus += [(segment["rise"] - half, 0.0), (segment["rise"] + half, vdd),
+                         (segment["fall"] - half, vdd), (segment["fall"] + half, 0.0)]
+            for pin in dr_chk2.FUNCTION:
+                level = vdd * logic.output_level(dr_chk2, pin, state)
+                knots[pin] += [(segment["change"] - QUICK / 2, knots[pin][-1][1]), (segment["change"] + QUICK / 2, level)]
+                if not level and logic.output_level(dr_chk2, pin, {**state, trial.moving: 1}):
+                    rise, fall = segment["rise"] + rise_delay(load), segment["fall"] + fall_delay(load)
+                    knots[pin] += [(rise - RISE_SLEW / 1.2, 0.0), (rise + RISE_SLEW / 1.2, vdd),
+                                   (fall - FALL_SLEW / 1.2, vdd), (fall + FALL_SLEW / 1.2, 0.0)]
+        windows = [segment[f"{edge}_window"] for segment in times["segments"] for edge in ("rise", "fall")]
+        states = range(len(trial.states))
+        supply = -STANDING + pulse_current(time, windows, [-(100 + 10 * state + load) * 1e-6 if edge == "rise" else
+                                                           -(50 + 10 * state + load) * 1e-6
+                                                           for state in states for edge in ("rise", "fall")])
+        source = pulse_current(time, windows, [-(5 + state) * 1e-6 if edge == "rise" else (6 + state) * 1e-6
+                                               for state in states for edge in ("rise", "fall")])
+        found = {pin: held(time, *knots[pin]) for pin in dr_chk2.FUNCTION}
+        found |= {"stimulus": held(time, *stimulus), "supply": supply, "source": source}
+        if change:
+            for name in found:
+                change(name, load, time, found[name])
+        columns += [found["DONE"], found["ERR"], found["stimulus"], found["supply"], found["source"]]
+    return np.column_stack(columns)
+
+
+def test_measure_static_reads_every_side_state():
+    trial = static_trial()
+    found = characterise.measure_static(trial, static_run(trial))
+    expected = {characterise.static_name(arc.output, arc.related, state)
+                for arc in logic.static_arcs(dr_chk2) if arc.related == "A_T" for state in arc.states}
+    assert set(found) == expected
+    order = {characterise.static_name(pin, "A_T", state.items()): number
+             for number, state in enumerate(trial.states) for pin in dr_chk2.FUNCTION}
+    for name, points in found.items():
+        index = order[name]
+        print(f"{name}: side state {index} of the run")
+        assert len(points) == len(LOADS)
+        for load, point in enumerate(points):
+            assert point.rise[0] == pytest.approx(rise_delay(load), abs=0.1 * PS)
+            assert point.fall[0] == pytest.approx(fall_delay(load), abs=0.1 * PS)
+            assert point.rise[1] == pytest.approx(RISE_SLEW, abs=0.1 * PS)
+            assert point.fall[1] == pytest.approx(FALL_SLEW, abs=0.1 * PS)
+
+            # check energy and charge of each window, less the standing current
+            assert point.rise_energy == pytest.approx(VDD * (100 + 10 * index + load) * 1e-6 * 0.2 * NS, rel=0.02)
+            assert point.fall_energy == pytest.approx(VDD * (50 + 10 * index + load) * 1e-6 * 0.2 * NS, rel=0.02)
+            assert point.rise_charge == pytest.approx((5 + index) * 1e-6 * 0.2 * NS, rel=0.02)
+            assert point.fall_charge == pytest.approx((6 + index) * 1e-6 * 0.2 * NS, rel=0.02)
+
+
+def spoil(kind):
+    """A change that garbles the run in the second side state's rise window, in the way named."""
+    trial = static_trial()
+    start, stop = trial.times["segments"][1]["rise_window"]
+    follower = next(pin for pin in dr_chk2.FUNCTION if not logic.output_level(dr_chk2, pin, trial.states[1])
+                    and logic.output_level(dr_chk2, pin, {**trial.states[1], "A_T": 1}))
+    other = next(pin for pin in dr_chk2.FUNCTION if pin != follower)
+
+    def change(name, load, time, volts):
+        inside = (time > start) & (time < stop)
+        if kind == "stuck" and name == follower:
+            volts[inside] = 0.0
+        elif kind == "nan" and name == "supply" and load == 3:
+            volts[np.flatnonzero(inside)[10]] = np.nan
+        elif kind == "flat" and name == "stimulus":
+            volts[inside] = 0.0
+        elif kind == "other" and name == other:
+            volts[inside & (time > start + 1 * NS) & (time < start + 1.2 * NS)] = 0.5 * VDD + 1e-3
+
+    return trial, change
+
+
+@pytest.mark.parametrize("kind, problem", [
+    ("stuck", "beyond 10 percent|no rise"),
+    ("nan", "nan or inf"),
+    ("flat", "crosses 50 percent 0 times"),
+    ("other", "must hold its level"),
+])
+def test_measure_static_fails_on_a_spoilt_run(kind, problem):
+    trial, change = spoil(kind)
+    with pytest.raises(characterise.CharacterisationError, match=problem):
+        characterise.measure_static(trial, static_run(trial, change))
+
+
+def test_measure_static_holds_an_output_just_under_half():
+    trial = static_trial()
+    start, _ = trial.times["segments"][2]["rise_window"]
+
+    def change(name, load, time, volts):
+        if name == "ERR" and not logic.output_level(dr_chk2, "ERR", trial.states[2]):
+            volts[(time > start + 1 * NS) & (time < start + 1.2 * NS)] = 0.5 * VDD - 1e-3
+
+    characterise.measure_static(trial, static_run(trial, change))
+
+
+@pytest.mark.parametrize("cut", ["rows", "column"])
+def test_measure_static_fails_on_a_short_run(cut):
+    trial = static_trial()
+    data = static_run(trial)
+    data = data[:len(data) // 2] if cut == "rows" else data[:, :-1]
+    with pytest.raises(characterise.CharacterisationError, match="outside the run|columns"):
+        characterise.measure_static(trial, data)
+
+
+def test_gather_fails_on_a_missing_slew():
+    trial = static_trial()
+    found = characterise.measure_static(trial, static_run(trial))
+    trials = characterise.static_trials(dr_chk2, CORNER)
+    measured = [(other, found) for other in trials if other.moving == "A_T" and other.slew != SLEWS[3]]
+    with pytest.raises(characterise.CharacterisationError, match="no measurement at 5 of 25"):
+        characterise.gather(measured)
+    whole = characterise.gather(measured + [(next(other for other in trials if other.slew == SLEWS[3]), found)])
+    assert all(len(points) == len(SLEWS) * len(LOADS) for points in whole.values())
+
+
+# Domino cells through the current code
+
+STORED = ROOT / "build" / "characterise"
+
+
+def cell_text(text, name):
+    lines = text.split("\n")
+    start = lines.index(f"  cell ({name}) {{")
+    return "\n".join(lines[start:lines.index("  }", start) + 1])
+
+
+def test_replay_of_the_stored_domino_runs_gives_the_same_liberty(tmp_path, monkeypatch):
+    names = [name for name in ("dr_and2", "dr_xor2") if (STORED / CORNER.name / name).is_dir()]
+    if not names or not LIBRARY.is_file():
+        pytest.skip("no stored domino runs in build/characterise (make liberty)")
+
+    # serve each run from its stored log and data, and demand the very deck that made them
+    work = (tmp_path / "work").resolve()
+    changed = []
+
+    def replay(deck, folder, stem):
+        stored = STORED / Path(folder).relative_to(work)
+        if (stored / f"{stem}.sp").read_text() != deck:
+            changed.append(f"{stored.name}/{stem}.sp")
+        return ngspice.Run((stored / f"{stem}.log").read_text(), 0.0, stored)
+
+    monkeypatch.setattr(ngspice, "run", replay)
+    extracted = ROOT / "build" / "extracted"
+    print(f"replay {', '.join(names)} from {STORED}")
+    assert liberty.main(["--extracted", str(extracted), "--out", str(tmp_path / "lib"), "--work", str(work),
+                         "--workers", "1", *names]) == 0
+    assert changed == []
+    for corner in corners.load():
+        built = (ROOT / "build" / "lib" / f"esdualrail_{corner.name}.lib").read_text()
+        again = (tmp_path / "lib" / f"esdualrail_{corner.name}.lib").read_text()
+        for name in names:
+            assert cell_text(again, name) == cell_text(built, name)
+
+
+# Slowest side state of a static arc
+
+DONE_FROM_A_T = [(("A_F", 0), ("A_T", 0), ("B_F", 1), ("B_T", 0)), (("A_F", 0), ("A_T", 0), ("B_F", 0), ("B_T", 1)),
+                 (("A_F", 0), ("A_T", 0), ("B_F", 1), ("B_T", 1))]
+
+
+def static_result(states, edge):
+    """A result for DONE from A_T in which the first state is slower in even cells, the second in odd ones
+    and the third never, with the slower state having the smaller slew."""
+    points = {}
+    for order, state in enumerate(DONE_FROM_A_T):
+        found = []
+        for index in range(len(SLEWS) * len(LOADS)):
+            slower = order == index % 2
+            delay = ((200 if slower else 150) + index) * PS if order < 2 else 100 * PS
+            slew = ((30 if slower else 40) + index) * PS if order < 2 else 20 * PS
+            found.append(characterise.Point(**{edge: (delay, slew)}))
+        points[characterise.static_name("DONE", "A_T", state)] = found
+    return characterise.Result(dr_chk2, CORNER, points, [], [], None, 0, 0.0), logic.Arc("DONE", "A_T", states)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_slowest_tables_of_a_static_arc_take_the_slowest_state_and_its_own_slew(edge, order):
+    states = tuple(DONE_FROM_A_T if order == "given" else reversed(DONE_FROM_A_T))
+    result, arc = static_result(states, edge)
+    delays, slews = characterise.slowest_tables(result, arc, edge, True)
+    _, largest = characterise.slowest_tables(result, arc, edge)
+    for index in range(len(SLEWS) * len(LOADS)):
+        row, column = divmod(index, len(LOADS))
+        assert delays[row][column] == pytest.approx((200 + index) * PS, abs=1e-18)
+        assert slews[row][column] == pytest.approx((30 + index) * PS, abs=1e-18)
+        assert largest[row][column] == pytest.approx((40 + index) * PS, abs=1e-18)
+
+
+def test_slowest_tables_fail_on_a_missing_edge():
+    result, arc = static_result(tuple(DONE_FROM_A_T), "rise")
+    with pytest.raises(characterise.CharacterisationError, match="no fall measured"):
+        characterise.slowest_tables(result, arc, "fall", True)
+
+
+def test_energy_of_a_point_without_it_fails():
+    with pytest.raises(characterise.CharacterisationError, match="no rise energy"):
+        characterise.energy_of(characterise.Point(rise=(1e-10, 1e-10)), "rise")
+    assert characterise.energy_of(characterise.Point(fall_energy=0.0), "fall") == 0.0
+
+
+# Leakage of a static cell
+
+def test_leakage_of_every_input_state_of_dr_chk2():
+    states = characterise.leakage_states(dr_chk2)
+    assert len(states) == 16 and all(set(state) == {"A_T", "A_F", "B_T", "B_F"} for state in states)
+    deck = characterise.leakage_deck(dr_chk2, corners.typical(), NETLIST)
+    assert sum(line.startswith("X") for line in deck.splitlines()) == 16
+    assert "pc_" not in deck
+    assert characterise.when(states[-1]) == "A_T&A_F&B_T&B_F"
+
+
+# Liberty of a static cell
+
+def chk2_result():
+    """A result for every side state of dr_chk2 with delays by output and rail, and energies by state. The last
+    state rises slowest with the smallest slew, and every state falls alike with the first one's slew smallest."""
+    points, rails = {}, ["A_T", "A_F", "B_T", "B_F"]
+    for arc in logic.static_arcs(dr_chk2):
+        base = (100 if arc.output == "DONE" else 200) + 10 * rails.index(arc.related)
+        for order, state in enumerate(arc.states):
+            points[characterise.static_name(arc.output, arc.related, state)] = [
+                characterise.Point(rise=((base + order + index) * PS, (50 - 10 * order) * PS),
+                                   fall=((base + 5 + index) * PS, (40 + order) * PS),
+                                   rise_energy=(20 + order) * 1e-15 + characterise.load_of(index) * VDD ** 2,
+                                   fall_energy=(10 + order) * 1e-15, rise_charge=(2 + order) * 1e-15 * VDD,
+                                   fall_charge=(3 + order) * 1e-15 * VDD)
+                for index in range(len(SLEWS) * len(LOADS))]
+    leakage = [(state, 1e-10 * (1 + number)) for number, state in enumerate(characterise.leakage_states(dr_chk2))]
+    return characterise.Result(dr_chk2, CORNER, points, [], leakage, None, 0, 0.0)
+
+
+def test_liberty_of_a_static_cell(tmp_path):
+    described = liberty.static_cell(chk2_result())
+    path = tmp_path / "chk2.lib"
+    path.write_text(libfile.write("esdualrail_typ_1p20V_25C", CORNER, [described], SLEWS, LOADS, "test"))
+    cell = libfile.read(path).one("cell", "dr_chk2")
+    assert len(cell.all("leakage_power")) == 16
+    assert cell.numbers("cell_leakage_power") == pytest.approx(850.0)
+    for rail in ("A_T", "A_F", "B_T", "B_F"):
+        assert cell.one("pin", rail).numbers("capacitance") == pytest.approx(0.0035)
+    assert not any(pin.attributes.get("clock") for pin in cell.all("pin"))
+
+    # check every arc: both edges, positive unate, and the slowest of three side states with its own slew
+    rails = ["A_T", "A_F", "B_T", "B_F"]
+    for output, offset in (("DONE", 100), ("ERR", 200)):
+        pin = cell.one("pin", output)
+        assert pin.attributes["function"] == logic.liberty_function(dr_chk2.FUNCTION[output])
+        arcs = {timing.attributes["related_pin"]: timing for timing in pin.all("timing")}
+        assert list(arcs) == rails
+        for rail, timing in arcs.items():
+            assert timing.attributes["timing_sense"] == "positive_unate"
+            assert timing.attributes["timing_type"] == "combinational"
+            base = offset + 10 * rails.index(rail)
+            rise = timing.all("cell_rise")[0].values("values")
+            fall = timing.all("cell_fall")[0].values("values")
+            assert rise == pytest.approx([(base + 2 + index) * 1e-3 for index in range(25)])
+            assert fall == pytest.approx([(base + 5 + index) * 1e-3 for index in range(25)])
+            assert timing.all("rise_transition")[0].values("values") == pytest.approx([0.03] * 25)
+            assert timing.all("fall_transition")[0].values("values") == pytest.approx([0.04] * 25)
+        for power in pin.all("internal_power"):
+            assert power.all("rise_power")[0].values("values") == pytest.approx([0.021] * 25)
+            assert power.all("fall_power")[0].values("values") == pytest.approx([0.011] * 25)
+
+
 # ngspice data files
 
 @pytest.mark.parametrize("text, problem", [
@@ -372,10 +774,10 @@ def test_run_without_ngspice_fails(tmp_path, monkeypatch):
 
 # Second simulation of one delay
 
-def table_value(kind, slew, load):
-    """One entry of the dr_and2 PC to X_T table of the typical Liberty, at a slew in ns and a load in pF."""
-    pin = libfile.read(LIBRARY).one("cell", "dr_and2").one("pin", "X_T")
-    arcs = [group for group in pin.all("timing") if group.attributes.get("related_pin") == "PC"]
+def table_value(cell, output, related, kind, slew, load):
+    """One entry of a table of the typical Liberty, at a slew in ns and a load in pF."""
+    pin = libfile.read(LIBRARY).one("cell", cell).one("pin", output)
+    arcs = [group for group in pin.all("timing") if group.attributes.get("related_pin") == related]
     assert len(arcs) == 1
     tables = arcs[0].all(kind)
     assert len(tables) == 1
@@ -390,25 +792,23 @@ def agrees(measured, table):
     return abs(measured / table - 1) <= 0.03
 
 
-def test_second_simulation_agrees_with_the_liberty(tmp_path):
+def hand_run(deck, netlist, folder):
+    """{name: seconds} of every .meas of a hand-written deck, run by ngspice apart from the characterisation."""
     corner = corners.typical()
-    (tmp_path / "models.spice").write_text("\n".join(corners.model_lines(corner)) + "\n")
-    (tmp_path / ".spiceinit").write_text(corners.spiceinit())
-    shutil.copy(NETLIST, tmp_path / "dr_and2.spice")
-    shutil.copy(DECK, tmp_path / DECK.name)
-
-    # run ngspice by hand, apart from the characterisation's own runner
-    print(f"second simulation: ngspice -b {DECK.name}")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    process = subprocess.run(["ngspice", "-b", DECK.name], cwd=tmp_path, env=environment,
+    (folder / "models.spice").write_text("\n".join(corners.model_lines(corner)) + "\n")
+    (folder / ".spiceinit").write_text(corners.spiceinit())
+    shutil.copy(netlist, folder / netlist.name)
+    shutil.copy(deck, folder / deck.name)
+    print(f"second simulation: ngspice -b {deck.name}")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                              capture_output=True, text=True)
     log = process.stdout + process.stderr
     assert process.returncode == 0, log[-2000:]
-    found = dict(re.findall(r"^(rise_delay|fall_delay)\s*=\s*(\S+)", log, re.MULTILINE))
-    assert set(found) == {"rise_delay", "fall_delay"}, log[-2000:]
-    rise, fall = float(found["rise_delay"]), float(found["fall_delay"])
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s+targ=", log, re.MULTILINE)}
 
-    table_rise, table_fall = table_value("cell_rise", 0.174, 0.0648), table_value("cell_fall", 0.174, 0.0648)
+
+def check_against_tables(rise, fall, table_rise, table_fall):
     print(f"second simulation: rise {rise / PS:.1f} ps against {table_rise / PS:.1f} ps, "
           f"fall {fall / PS:.1f} ps against {table_fall / PS:.1f} ps")
     assert agrees(rise, table_rise) and agrees(fall, table_fall)
@@ -418,3 +818,24 @@ def test_second_simulation_agrees_with_the_liberty(tmp_path):
     assert not agrees(rise, table_fall) and not agrees(fall, table_rise)
     for factor in (2, 0.5):
         assert not agrees(rise * factor, table_rise) and not agrees(fall * factor, table_fall)
+
+
+def test_second_simulation_agrees_with_the_liberty(tmp_path):
+    found = hand_run(DECK, NETLIST, tmp_path)
+    assert set(found) == {"rise_delay", "fall_delay"}
+    check_against_tables(found["rise_delay"], found["fall_delay"],
+                         table_value("dr_and2", "X_T", "PC", "cell_rise", 0.174, 0.0648),
+                         table_value("dr_and2", "X_T", "PC", "cell_fall", 0.174, 0.0648))
+
+
+def test_second_simulation_of_dr_chk2_agrees_with_the_liberty(tmp_path):
+    if not CHK2_NETLIST.is_file() or not LIBRARY.is_file() or "cell (dr_chk2)" not in LIBRARY.read_text():
+        pytest.skip("dr_chk2 is not extracted and characterised yet (make liberty)")
+
+    # take the slowest of the three side states, as the table must
+    found = hand_run(CHK2_DECK, CHK2_NETLIST, tmp_path)
+    sides = ("b01", "b10", "b11")
+    assert set(found) == {f"{edge}_{side}" for edge in ("rise", "fall") for side in sides}
+    check_against_tables(max(found[f"rise_{side}"] for side in sides), max(found[f"fall_{side}"] for side in sides),
+                         table_value("dr_chk2", "DONE", "A_T", "cell_rise", 0.174, 0.0648),
+                         table_value("dr_chk2", "DONE", "A_T", "cell_fall", 0.174, 0.0648))

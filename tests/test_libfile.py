@@ -69,6 +69,36 @@ def test_round_trip_keeps_the_leakage_states(tmp_path):
     assert states == pytest.approx({"A": 30.0, "!A": 10.0})
 
 
+def static_cell():
+    """A buffer with no clock whose arc has both edges, as a static cell has."""
+    rise, fall = [[101e-12, 102e-12], [111e-12, 112e-12]], [[121e-12, 122e-12], [131e-12, 132e-12]]
+    slew = [[31e-12, 32e-12], [41e-12, 42e-12]]
+    energy = [[1.5e-15, 2.5e-15], [3.5e-15, 4.5e-15]]
+    return {"name": "follower", "area": 12.5, "cell_leakage": 2e-11, "leakage": [("A", 3e-11), ("!A", 1e-11)],
+            "pins": [{"name": "A", "direction": "input", "capacitance": 2.5e-15},
+                     {"name": "X", "direction": "output", "function": "(A)", "max_capacitance": 3e-13,
+                      "timing": [{"related": "A", "cell_rise": rise, "rise_transition": slew,
+                                  "cell_fall": fall, "fall_transition": slew}],
+                      "power": [{"related": "A", "rise_power": energy, "fall_power": energy}]}]}
+
+
+def test_round_trip_of_both_edges_of_a_static_cell(tmp_path):
+    path = tmp_path / "follower.lib"
+    path.write_text(libfile.write("follower_typ", CORNER, [static_cell()], SLEWS, LOADS, "test library"))
+    cell = libfile.read(path).one("cell", "follower")
+    assert not cell.one("pin", "A").attributes.get("clock")
+    arc = cell.one("pin", "X").all("timing")[0]
+    assert arc.attributes["timing_sense"] == "positive_unate"
+    assert [group.kind for group in arc.groups] == ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    assert arc.all("cell_fall")[0].values("values") == pytest.approx([0.121, 0.122, 0.131, 0.132])
+    power = cell.one("pin", "X").all("internal_power")[0]
+    assert power.attributes["related_pin"] == "A"
+    for kind in ("rise_power", "fall_power"):
+        table = power.all(kind)[0]
+        assert table.name == libfile.ENERGY_TEMPLATE
+        assert table.values("values") == pytest.approx([0.0015, 0.0025, 0.0035, 0.0045])
+
+
 def test_one_of_a_missing_cell_fails(tmp_path):
     with pytest.raises(libfile.LibertyError, match="0 groups cell"):
         libfile.read(written(tmp_path)).one("cell", "nokit")

@@ -113,7 +113,7 @@ def test_kit_values(kit):
 def test_main_writes_loadable_file(kit, tmp_path, capsys):
     output = tmp_path / "build" / "rules.json"
     assert rules.main([str(output)]) == 0
-    assert "41 rules and 13 layers" in capsys.readouterr().out
+    assert "42 rules and 13 layers" in capsys.readouterr().out
     data = rules.load(output)
     assert data["kit"] == rules.KIT
     assert sorted(data["rules"]) == sorted(rules.REQUIRED_RULES)

@@ -257,3 +257,141 @@ def test_one_marker_alone_fails(lib):
 def test_default_lib_is_the_typical_corner(monkeypatch):
     monkeypatch.chdir(ROOT)
     assert verilog.default_lib() == "build/lib/esdualrail_typ_1p20V_25C.lib"
+
+
+# dr_chk2, the static completion and error checker
+
+CHK2_RAILS = ("A_T", "A_F", "B_T", "B_F")
+
+# Each arc's rise and fall differ, so a swapped pair shows.
+CHK2_ARCS = {(rail, output): ((150 + 10 * number + 40 * (output == "ERR")) * 1e-12,
+                              (210 + 10 * number + 40 * (output == "ERR")) * 1e-12)
+             for number, rail in enumerate(CHK2_RAILS) for output in ("DONE", "ERR")}
+
+
+def chk2_cell():
+    inputs = [{"name": name, "direction": "input", "capacitance": 3.5e-15} for name in CHK2_RAILS]
+    outputs = []
+    for output, function in (("DONE", "((A_F|A_T)&(B_F|B_T))"), ("ERR", "(A_F&A_T|B_F&B_T)")):
+        arcs = []
+        for rail in CHK2_RAILS:
+            rise, fall = CHK2_ARCS[rail, output]
+            arcs.append({"related": rail, "cell_rise": grid(rise), "rise_transition": grid(40e-12),
+                         "cell_fall": grid(fall), "fall_transition": grid(30e-12)})
+        outputs.append({"name": output, "direction": "output", "function": function, "max_capacitance": 3e-13,
+                        "timing": arcs})
+    return {"name": "dr_chk2", "area": 32.6592, "cell_leakage": 2e-10, "pins": inputs + outputs}
+
+
+@pytest.fixture
+def chk2_lib(tmp_path):
+    return write_lib(tmp_path / "chk2.lib", [chk2_cell()])
+
+
+def chk2_truth_table(model, folder):
+    """Every input state of dr_chk2 as (A_T, A_F, B_T, B_F) with the simulated DONE and ERR."""
+    bench = folder / "chk2_bench.v"
+    bench.write_text("""`timescale 1ns/1ps
+module chk2_bench;
+  reg [3:0] state;
+  wire done, err;
+  integer count;
+  dr_chk2 model (state[3], state[2], state[1], state[0], done, err);
+  initial begin
+    for (count = 0; count < 16; count = count + 1) begin
+      state = count;
+      #10 $display("%b %b %b", state, done, err);
+    end
+    $finish;
+  end
+endmodule
+""")
+    program = folder / "chk2_bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(program), str(bench), str(model)],
+                   check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
+    rows = [line.split() for line in output.splitlines() if re.fullmatch(r"[01]{4} [01xz] [01xz]", line)]
+    return {tuple(int(bit) for bit in state): (done, err) for state, done, err in rows}
+
+
+def chk2_mismatches(model, folder):
+    table = chk2_truth_table(model, folder)
+    states = list(itertools.product((0, 1), repeat=4))
+
+    # cover the illegal code on one pair with the spacer on the other, both ways round
+    assert (1, 1, 0, 0) in states and (0, 0, 1, 1) in states
+    assert sorted(table) == states
+    wrong = []
+    for a_true, a_false, b_true, b_false in states:
+        done = (a_false | a_true) & (b_false | b_true)
+        err = (a_false & a_true) | (b_false & b_true)
+        found = table[a_true, a_false, b_true, b_false]
+        print(f"A=({a_true},{a_false}) B=({b_true},{b_false}): DONE {found[0]} ERR {found[1]}")
+        if found != (str(done), str(err)):
+            wrong.append(f"A=({a_true},{a_false}) B=({b_true},{b_false}): {found}, expected {(str(done), str(err))}")
+    return wrong
+
+
+def test_chk2_model_follows_the_formulas(tmp_path):
+    print("simulate verilog/dr_chk2.v over 16 states")
+    assert chk2_mismatches(MODELS / "dr_chk2.v", tmp_path) == []
+
+
+def test_chk2_flags_the_illegal_code_beside_the_spacer(tmp_path):
+    table = chk2_truth_table(MODELS / "dr_chk2.v", tmp_path)
+    assert table[1, 1, 0, 0] == ("0", "1") and table[0, 0, 1, 1] == ("0", "1")
+    assert table[0, 0, 0, 0] == ("0", "0") and table[1, 0, 0, 1] == ("1", "0")
+
+
+def test_chk2_model_has_specify_markers():
+    lines = (MODELS / "dr_chk2.v").read_text().split("\n")
+    begin, end = verilog.markers(lines, "dr_chk2")
+    assert begin < end
+
+
+def test_chk2_built_model_takes_rise_and_fall_of_every_arc(tmp_path, chk2_lib):
+    assert verilog.main(["--lib", str(chk2_lib), "--source", str(MODELS), "--out", str(tmp_path), "dr_chk2"]) == 0
+    text = (tmp_path / "dr_chk2.v").read_text()
+    found = dict(((related, output), delay) for related, output, delay
+                 in re.findall(r"\((\w+) => (\w+)\) = ([^;]+);", text))
+    expected = {key: f"({rise / 1e-9 + 0.011:.4g}, {fall / 1e-9 + 0.011:.4g})" for key, (rise, fall) in CHK2_ARCS.items()}
+    print(found)
+    assert found == expected
+    assert chk2_mismatches(tmp_path / "dr_chk2.v", tmp_path) == []
+
+
+@pytest.mark.parametrize("rail, side, output", [
+    ("A_T", "1'b0, 1'b0, 1'b1", "DONE"),
+    ("A_T", "1'b1, 1'b0, 1'b0", "ERR"),
+])
+def test_chk2_built_model_delays_both_edges(tmp_path, chk2_lib, rail, side, output):
+    assert verilog.main(["--lib", str(chk2_lib), "--source", str(MODELS), "--out", str(tmp_path), "dr_chk2"]) == 0
+    bench = tmp_path / "edges.v"
+    bench.write_text(f"""`timescale 1ns/1ps
+module edges;
+  reg moving = 0;
+  realtime start;
+  wire done, err;
+  dr_chk2 model (moving, {side}, done, err);
+  initial begin
+    #1 moving = 1;
+    start = $realtime;
+    @(posedge {output.lower()}) $display("rise %0.4f", $realtime - start);
+    #5 moving = 0;
+    start = $realtime;
+    @(negedge {output.lower()}) $display("fall %0.4f", $realtime - start);
+    $finish;
+  end
+endmodule
+""")
+    program = tmp_path / "edges.vvp"
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(program), str(bench), str(tmp_path / "dr_chk2.v")],
+                   check=True, capture_output=True, text=True)
+    printed = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
+    print(printed.strip())
+    rise = float(re.search(r"rise ([\d.]+)", printed)[1])
+    fall = float(re.search(r"fall ([\d.]+)", printed)[1])
+    expected_rise, expected_fall = (value / 1e-9 + 0.011 for value in CHK2_ARCS[rail, output])
+
+    # allow the 1 ps precision of the timescale
+    assert abs(rise - expected_rise) < 0.0006 and abs(fall - expected_fall) < 0.0006

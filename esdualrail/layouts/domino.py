@@ -116,6 +116,25 @@ def tree_parts(cell, room):
     return halves
 
 
+def table_parts(cell, halves, rings):
+    """Tree parts of a layout source's own slot table, drawn as written.
+
+    Only the widths come from the cell file, so a wrong gate in the table shows in LVS."""
+    found = {}
+    for node, slots in zip(DYNAMIC, rings):
+        widths = {part.gate: part.width for part in halves[node]}
+        found[node] = []
+        for slot in slots:
+            for sequence in slot.strips:
+                for index in range(1, len(sequence), 2):
+                    gate = sequence[index]
+                    if gate not in widths:
+                        raise LayoutError(f"{cell.NAME}: the slot table puts {gate} in the tree of {node}, "
+                                          f"which has no such device")
+                    found[node].append(Part("table", gate, sequence[index - 1], sequence[index + 1], widths[gate]))
+    return found
+
+
 # arrangements of one tree in slots
 def groupings(parts):
     """Every split of the parts into strips of one part, or of two that share a net."""
@@ -211,8 +230,8 @@ class Plan:
     ring climbs on a Metal2 jumper to a Metal1 row above it, and FOOT passes
     between the halves on one Metal2 column over the ring's right bar."""
 
-    def __init__(self, d, s, cell):
-        self.d, self.s, self.cell = d, s, cell
+    def __init__(self, d, s, cell, rings=None):
+        self.d, self.s, self.cell, self.rings = d, s, cell, rings
         rule = d.rule
         self.half_cut = s.cut / 2
         self.pad_half = s.cut / 2 + s.poly_enclosure
@@ -251,6 +270,10 @@ class Plan:
         self.strip_gap = max(d.rule("Act_b"), 2 * self.via_side + s.m1_space - 2 * first)
 
         self.halves = tree_parts(cell, self.room)
+        if rings is not None:
+            if len(rings) != 2 or len(rings[0]) != len(rings[1]):
+                raise LayoutError(f"{cell.NAME}: the slot table needs two rings of as many slots")
+            self.halves = table_parts(cell, self.halves, rings)
         band = template.PRECHARGE_TRUE[1] - template.PRECHARGE_TRUE[0]
         for name in ("pre_t", "pre_f"):
             if not 0 < device_width(cell, name) <= band + 1e-9:
@@ -299,6 +322,8 @@ class Plan:
     # choice of slots for both halves
     def choices(self):
         """Slot lists of both halves, cheapest first, each half's channel routable on its own."""
+        if self.rings is not None:
+            return [tuple(tuple(ring) for ring in self.rings)]
         lower, upper = self.halves["DYN_T"], self.halves["DYN_F"]
         shared = {p.gate for p in lower} & {p.gate for p in upper}
         options = {}
@@ -788,6 +813,7 @@ class Plan:
                 raise LayoutError(f"{self.cell.NAME}: {d.width} um is too narrow, {layer} ends at {box.x1:.3f}")
 
 
-def draw(d, s, cell):
+def draw(d, s, cell, rings=None):
+    """Draw a domino stage; rings, the slots of the true and the false ring, skips the search."""
     frame.draw(d, s)
-    Plan(d, s, cell).draw()
+    Plan(d, s, cell, rings).draw()

@@ -10,15 +10,17 @@ Cells are double-height row cells, 7.56 um tall on their own 0.48 um site (DualR
 |---|---|---|
 | dr_and2 | X = A & B, one footed DCVSL stage, PC is the precharge clock | 12 |
 | dr_xor2 | X = A ^ B, one footed DCVSL stage, PC is the precharge clock | 19 |
+| dr_ao21 | X = (A1 & A2) \| B1, the carry-lookahead generate term, one footed DCVSL stage | 16 |
+| dr_chk2 | DONE = (A_F \| A_T) & (B_F \| B_T), ERR = (A_F & A_T) \| (B_F & B_T), static CMOS | 9 |
 | dr_tap | guard-ringed substrate and well tap | 3 |
 
-Each cell has a schematic (netlists/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). The other cells of the plan, the datasheets, most benches and the demonstrator block are listed in signoff/pending until they are built.
+Each cell has a schematic (netlists/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). dr_chk2 has no PC pin. It follows its inputs at all times, shows DONE = 0 on the spacer and raises ERR on the illegal code (1,1) of either pair, and its Liberty has combinational arcs from every input rail to DONE and ERR. The other cells of the plan, the datasheets, most benches and the demonstrator block are listed in signoff/pending until they are built.
 
 ## Using the cells
 
 A pair is written (X_F, X_T): (0,0) is the spacer, (1,0) is 0, (0,1) is 1 and (1,1) is illegal. While PC is low, every cell precharges and its outputs show the spacer. While PC is high, exactly one rail of each output rises once the inputs are valid, and inputs may only rise. The cells have no keeper, so PC may stay high for at most 400 us. Stop the clock with PC low, because a cell held in evaluation draws microamperes once its floating node has drifted (doc/liberty.rst).
 
-PC is the clock pin in Liberty. Its low pulse must be at least min_pulse_width_low, which covers the fall of an output loaded with 0.3 pF (3.249 ns for dr_and2 and 3.413 ns for dr_xor2 at typ_1p20V_25C).
+PC is the clock pin in Liberty. Its low pulse must be at least min_pulse_width_low, which covers the fall of an output loaded with 0.3 pF (3.249 ns for dr_and2, 3.413 ns for dr_xor2 and 3.380 ns for dr_ao21 at typ_1p20V_25C).
 
 Capture a word by sampling both rails of every pair, DONE and ERR at the end of a fixed evaluation time that covers the slowest data and checker path. Never capture on DONE's rise, because a strike on the last pair can show the other valid code before the true rail and ERR arrive.
 
@@ -51,7 +53,7 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 
 ## Layout sources
 
-Each cell has a cell file (esdualrail/cells/NAME.py) with its ports, function and ordered stacks, and a layout source (esdualrail/layouts/NAME.py). The netlist writer reads only the cell file. The layout sources of the domino cells call the domino placer (esdualrail/layouts/domino.py). It reads only the pins and the ordered stacks of the cell file, and it places and wires the devices with its own geometry, drawn from the kit's rule values and the template in esdualrail/template.py. The Tcl writer turns the drawing into a Magic script that Magic runs in batch. A wiring fault in the placer or a layout source therefore shows in LVS. doc/template.rst describes the floorplan and how the sizes were chosen.
+Each cell has a cell file (esdualrail/cells/NAME.py) with its ports, function and ordered stacks, and a layout source (esdualrail/layouts/NAME.py). The netlist writer reads only the cell file. The layout sources of the domino cells call the domino placer (esdualrail/layouts/domino.py), which reads only the pins and the ordered stacks of the cell file and places and wires the devices with its own geometry, drawn from the kit's rule values and the template in esdualrail/template.py. dr_ao21's layout source hands the placer a fixed table of slots, which it draws as written. dr_chk2's layout source holds a table of its gate columns and strips, which the static drawer (esdualrail/layouts/static.py) draws. The Tcl writer turns the drawing into a Magic script that Magic runs in batch. A wiring fault in the placer or a layout source therefore shows in LVS. doc/template.rst describes the floorplan and how the sizes were chosen.
 
 `make extract` also extracts sg13g2_and2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_inv_1, which the thesis bench (benches/thesis.py) runs beside the domino cells.
 
