@@ -76,30 +76,36 @@ def run(*args):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def truth_table(model, folder):
-    """Every input state of dr_and2 as (PC, A_T, A_F, B_T, B_F) with the simulated X_T and X_F."""
-    bench = folder / "bench.v"
-    bench.write_text("""`timescale 1ns/1ps
+def state_table(model, folder, module, inputs):
+    """Every input state of a model with two outputs, as its input bits with the two simulated outputs."""
+    bench = folder / f"{module}_bench.v"
+    ports = ", ".join(f"state[{bit}]" for bit in reversed(range(inputs)))
+    bench.write_text(f"""`timescale 1ns/1ps
 module bench;
-  reg [4:0] state;
-  wire x_true, x_false;
+  reg [{inputs - 1}:0] state;
+  wire first, second;
   integer count;
-  dr_and2 model (state[4], state[3], state[2], state[1], state[0], x_true, x_false);
+  {module} model ({ports}, first, second);
   initial begin
-    for (count = 0; count < 32; count = count + 1) begin
+    for (count = 0; count < {2 ** inputs}; count = count + 1) begin
       state = count;
-      #10 $display("%b %b %b", state, x_true, x_false);
+      #10 $display("%b %b %b", state, first, second);
     end
     $finish;
   end
 endmodule
 """)
-    program = folder / "bench.vvp"
+    program = folder / f"{module}_bench.vvp"
     subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(program), str(bench), str(model)],
                    check=True, capture_output=True, text=True)
     output = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
-    rows = [line.split() for line in output.splitlines() if re.fullmatch(r"[01]{5} [01xz] [01xz]", line)]
-    return {tuple(int(bit) for bit in state): (true, false) for state, true, false in rows}
+    rows = [line.split() for line in output.splitlines() if re.fullmatch(rf"[01]{{{inputs}}} [01xz] [01xz]", line)]
+    return {tuple(int(bit) for bit in state): (first, second) for state, first, second in rows}
+
+
+def truth_table(model, folder):
+    """Every input state of dr_and2 as (PC, A_T, A_F, B_T, B_F) with the simulated X_T and X_F."""
+    return state_table(model, folder, "dr_and2", 5)
 
 
 def mismatches(model, folder):
@@ -290,28 +296,7 @@ def chk2_lib(tmp_path):
 
 def chk2_truth_table(model, folder):
     """Every input state of dr_chk2 as (A_T, A_F, B_T, B_F) with the simulated DONE and ERR."""
-    bench = folder / "chk2_bench.v"
-    bench.write_text("""`timescale 1ns/1ps
-module chk2_bench;
-  reg [3:0] state;
-  wire done, err;
-  integer count;
-  dr_chk2 model (state[3], state[2], state[1], state[0], done, err);
-  initial begin
-    for (count = 0; count < 16; count = count + 1) begin
-      state = count;
-      #10 $display("%b %b %b", state, done, err);
-    end
-    $finish;
-  end
-endmodule
-""")
-    program = folder / "chk2_bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(program), str(bench), str(model)],
-                   check=True, capture_output=True, text=True)
-    output = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
-    rows = [line.split() for line in output.splitlines() if re.fullmatch(r"[01]{4} [01xz] [01xz]", line)]
-    return {tuple(int(bit) for bit in state): (done, err) for state, done, err in rows}
+    return state_table(model, folder, "dr_chk2", 4)
 
 
 def chk2_mismatches(model, folder):
