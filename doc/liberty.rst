@@ -212,5 +212,5 @@ verilog/NAME.v holds the function, written by hand from the thesis's formulas (E
 Run time
 --------
 
-The builder runs one ngspice process for each side state and slew, with one thread, each in its own folder under build/characterise/CORNER/CELL/, on as many workers as the machine has cores. It writes build/lib/characterisation.txt with the number of runs and the CPU time of ngspice for each cell and corner. A static cell takes one run for each rail and slew, through all its side states. In the ``make all`` that wrote the committed libraries, the four cells took 754 runs and 26.82 CPU-minutes at both corners: dr_and2 4.8, dr_xor2 6.2, dr_ao21 10.8 and dr_chk2 4.9. The same runs took 30.01 and 25.75 CPU-minutes in the ``make all`` of two runs of .ci/run on clean clones of this landing, so the figure moves by about 15 percent with the machine's load. The plan allows 30 CPU-minutes for every cell at both corners, so the budget is reached, and it stands open in signoff/pending until the runs get cheaper, for example with several side states of a data arc in one run.
+The builder runs one ngspice process for each side state and slew, with one thread, each in its own folder under build/characterise/CORNER/CELL/, on as many workers as the machine has cores. It writes build/lib/characterisation.txt with the number of runs and the CPU time of ngspice for each cell and corner. A static cell takes one run for each rail and slew, through all its side states. In the ``make all`` that wrote the committed libraries, the four cells took 754 runs and 26.82 CPU-minutes at both corners: dr_and2 4.8, dr_xor2 6.2, dr_ao21 10.8 and dr_chk2 4.9. The same runs took 30.01, 25.75 and 31.82 CPU-minutes in the ``make all`` of three runs of .ci/run on clean clones of this landing, so the figure moves by about 20 percent with the machine's load. The plan allows 30 CPU-minutes for every cell at both corners, so the budget is reached, and it stands open in signoff/pending until the runs get cheaper, for example with several side states of a data arc in one run.
 
