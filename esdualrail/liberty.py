@@ -16,6 +16,19 @@ def area(cell):
     return round(cell.SITES * template.SITE_WIDTH * template.CELL_HEIGHT, 6)
 
 
+def output_pin(cell, output, timing, power):
+    return {"name": output, "direction": "output", "function": logic.liberty_function(cell.FUNCTION[output]),
+            "max_capacitance": max(LOADS), "timing": timing, "power": power}
+
+
+def cell_entry(result, pins):
+    """The cell with its pins and the leakage of every static state."""
+    cell = result.cell
+    leakage = [(characterise.when(state), watts) for state, watts in result.leakage]
+    return {"name": cell.NAME, "area": area(cell), "cell_leakage": mean([watts for _, watts in leakage]),
+            "leakage": leakage, "pins": pins}
+
+
 def domino_cell(result):
     cell, corner = result.cell, result.corner
     vdd = corner.vdd
@@ -52,12 +65,9 @@ def domino_cell(result):
                 energy["fall_power"] = characterise.mean_table(result, names, lambda p, i: p.precharge_energy)
             timing.append(entry)
             power.append(energy)
-        pins.append({"name": output, "direction": "output", "function": logic.liberty_function(cell.FUNCTION[output]),
-                     "max_capacitance": max(LOADS), "timing": timing, "power": power})
+        pins.append(output_pin(cell, output, timing, power))
 
-    leakage = [(characterise.when(state), watts) for state, watts in result.leakage]
-    return {"name": cell.NAME, "area": area(cell), "cell_leakage": mean([watts for _, watts in leakage]),
-            "leakage": leakage, "pins": pins}
+    return cell_entry(result, pins)
 
 
 def static_cell(result):
@@ -93,12 +103,9 @@ def static_cell(result):
             names = characterise.arc_trials(result, arc)
             power.append({"related": arc.related, "rise_power": characterise.mean_table(result, names, rise_energy),
                           "fall_power": characterise.mean_table(result, names, fall_energy)})
-        pins.append({"name": output, "direction": "output", "function": logic.liberty_function(cell.FUNCTION[output]),
-                     "max_capacitance": max(LOADS), "timing": timing, "power": power})
+        pins.append(output_pin(cell, output, timing, power))
 
-    leakage = [(characterise.when(state), watts) for state, watts in result.leakage]
-    return {"name": cell.NAME, "area": area(cell), "cell_leakage": mean([watts for _, watts in leakage]),
-            "leakage": leakage, "pins": pins}
+    return cell_entry(result, pins)
 
 
 def describe(cell, results, corner):

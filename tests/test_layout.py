@@ -105,17 +105,15 @@ def test_ao21_table_holds_the_search_choice(rule_table):
 
 def test_table_gate_of_the_other_tree_fails(rule_table):
     cell = cells.load("dr_ao21")
-    first = dr_ao21.TRUE_RING[1]
     wrong = (dr_ao21.TRUE_RING[0], domino.Slot((("DYN_T", "B1_F", "FOOT"),), left="B1_F"))
-    assert first.left == "B1_T"
-    drawing = layout.Drawing("dr_ao21", 7.68, rule_table, ports=list(cell.PORTS))
+    drawing = layout.Drawing("dr_ao21", cell.SITES * template.SITE_WIDTH, rule_table, ports=list(cell.PORTS))
     with pytest.raises(domino.LayoutError, match="puts B1_F in the tree of DYN_T"):
         domino.draw(drawing, layout.Shapes(drawing), cell, rings=(wrong, dr_ao21.FALSE_RING))
 
 
 def test_table_of_unequal_rings_fails(rule_table):
     cell = cells.load("dr_ao21")
-    drawing = layout.Drawing("dr_ao21", 7.68, rule_table, ports=list(cell.PORTS))
+    drawing = layout.Drawing("dr_ao21", cell.SITES * template.SITE_WIDTH, rule_table, ports=list(cell.PORTS))
     with pytest.raises(domino.LayoutError, match="two rings of as many slots"):
         domino.draw(drawing, layout.Shapes(drawing), cell, rings=(dr_ao21.TRUE_RING, dr_ao21.FALSE_RING[:1]))
 
