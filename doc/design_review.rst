@@ -119,6 +119,46 @@ A second reading of the plan and the specification gave five more cases. Each wa
      - The kit cell's full-cycle energy is divided by its two output transitions before the ratio is formed, and a test with known energies checks that factor.
      - The thesis bench (benches/thesis.py) and its tests test_kit_energy_is_half_its_cycle, test_known_ratios and test_switch_energies in tests/test_thesis.py, which fail for a divisor of 1 or 4.
 
+Third reading of the plan
+-------------------------
+
+A third reading of the plan, after the first cells were characterised, gave five more cases (P1 to P5). Each was worked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Leakage stated for PC-high states takes a floating node's DC operating point. At slow_1p08V_125C the false node of dr_and2 floats to 0.84 V, where the output inverter draws 52 nA against 0.44 nA at the precharged level, and at typ_1p20V_25C the PC-high states gave 1.58 uW, so dr_and2's cell_leakage_power read 353,528 pW at typ against 15,336 pW at slow.
+     - blocks CI
+     - Leakage is stated for PC-low states only, where the precharge PMOS holds every dynamic node, and cell_leakage_power is their mean (esdualrail/characterise.py, leakage_states).
+     - signoff's arcs check at both corners, which compares three stated states with the DC operating point; tests/test_leakage.py, which reads each cell's typ leakage below its slow leakage and checks dr_and2's PC-low states against the sum of the off devices' currents in a DC run of the schematic.
+   * - P2
+     - OpenSTA checks a width only at a clock end, and PC had combinational arcs to X_T and X_F, so a block whose PC low phase was 1.0 ns against dr_and2's 3.257 ns reported nothing. With those arcs every domino output was clock network, so max-capacitance checks vanished under an ideal clock and report_power booked all power as Clock.
+     - a Liberty limit goes unchecked
+     - PC reaches X_T and X_F through a rising_edge arc (evaluation) and a clear arc (the precharge fall), so the outputs are data. OpenSTA 3.1 also computes a Liberty width as 0 unless the pin clocks another check, so each data rail has a setup_rising check from PC on its fall: the rail must be back at the spacer before PC rises. The setup is characterised by bisection and checked by benches/spacer_setup.py. doc/liberty.rst gives the timing recipe.
+     - tests/test_sta.py, a two-cell OpenSTA run on the built typical library that must report a 1.0 ns PC low phase and one 0.01 ns under the stated width, and must not report one at the stated width; signoff's logic, liberty and arcs checks with the edge arcs; the spacer_setup benches of ``signoff run``.
+   * - P3
+     - With four precharge and two spacer strike times and a following stage, the upset study grows to about 850 cases a corner and 25 to 50 CPU-minutes, past its budget of 12.
+     - breaks the budget
+     - Strike times of one node and word share one transient; only the hold window is searched at both corners; the other windows are classified at 200 fC and searched at two times only; the budget line is 16.
+     - Not built yet: the study's own count of strike cycles and CPU-minutes in its report. The row plan:bench:seu in signoff/pending holds it open.
+   * - P4
+     - A router Via1 on the track next to a rail has its Metal2 landing 0.10 to 0.17 um from a strap's Metal2 landing on the rail, below the spacing, because a landing longer than 1 um takes the wide-metal spacing of 0.24 um. A pin whose only clear crossings lie on those tracks cannot be reached under a strap.
+     - routed DRC fails for some placements
+     - Pins offer their two clear crossings on Metal1 tracks 2 to 7 or 11 to 16, and the keep-out is the rail's half width plus 0.24 um (template rule T.R1, doc/template.rst).
+     - T.R1 in ``make hardening`` on every cell and the drawers' own checks (esdualrail/access.py, tests/test_access.py). A scratch block passed signoff's routed check (rows V1 to V6 below); the permanent block, whose routed check must cover cells at many site shifts under both strap nets, is not built yet, and the row plan:case:rail_via_clearance holds it open.
+   * - P5
+     - Dropping the kit's decap cells from the block's fill would hide a cell whose side-edge Metal1 breaks M1.b beside them.
+     - costs a respin
+     - None needed: signoff's abutment check already lays sg13g2_decap_4 beside every cell (L3), and the block's fill stays plain fill cells.
+     - The abutment check of every ``signoff run``.
+
 Later reviews
 -------------
 

@@ -26,24 +26,37 @@ Every table is 5 by 5, with input slews of 0.0186, 0.174, 0.6408, 1.263 and 2.50
 Arcs
 ----
 
-PC is the clock pin (clock : true). Each output has positive-unate combinational arcs:
+PC is the clock pin (clock : true). It launches each output on two edge arcs, and each data rail reaches the output it can raise on a combinational arc:
 
 .. list-table::
    :header-rows: 1
 
    * - Arc
+     - timing_type
      - Tables
      - Event
    * - PC to X_T, PC to X_F
-     - cell_rise, rise_transition, cell_fall, fall_transition
-     - rise: evaluation with the inputs already valid. Fall: precharge.
+     - rising_edge
+     - cell_rise, rise_transition
+     - evaluation with the inputs already valid
+   * - PC to X_T, PC to X_F
+     - clear (positive_unate)
+     - cell_fall, fall_transition
+     - precharge: PC's fall clears the output
    * - each data rail to the output it can raise
+     - combinational (positive_unate)
      - cell_rise, rise_transition
      - the last input rail arrives while PC is high
+   * - PC to each data rail
+     - setup_rising
+     - fall_constraint
+     - the rail must be back at the spacer this long before PC rises (see Spacer setup)
 
-A data rail never makes an output fall, because inputs only rise while PC is high, so data arcs have no fall tables. For dr_and2, X_T = PC & A_T & B_T and X_F = PC & (A_F | B_F).
+With edge arcs PC is a clock end in OpenSTA, so a timing run checks PC's min_pulse_width_low, and the outputs are data rather than clock network. A data rail never makes an output fall, because inputs only rise while PC is high, so data arcs have no fall tables. The Liberty functions stay PC & f and PC & !f (for dr_and2, X_T = PC & A_T & B_T and X_F = PC & (A_F | B_F)). signoff's logic, liberty and arcs checks pass with these arcs at both corners.
 
 Each arc is run in every legal side state that its function allows, and the table holds the slowest side state's delay and the largest output slew of those states. For dr_and2 the clock arc to X_F has five side states, and the arcs from A_F and B_F have two each. In a run, PC rises with the inputs already set for a clock arc. For a data arc, PC rises first (50 ps slew) and the rail arrives 1 ns later. The other inputs return to the spacer during the next precharge.
+
+Every input and output pin has max_transition 2.5074 ns, the largest slew of the tables, and so has the library's default_max_transition, so that OpenSTA flags a slew beyond the tables. The kit states the same value on every pin.
 
 Static cells
 ------------
@@ -63,10 +76,12 @@ Energy is taken from the cell's own VDD source in each run, less the standing cu
 * A data arc's rise_power is its evaluation energy less C V squared.
 * PC's own internal power is the energy of a clock cycle with every input at the spacer, so that no output switches.
 * Pin capacitance is the charge that the input's source delivers over the swing, averaged over the pin's rising and falling edges in every run, at the fastest slew and the lightest load.
-* Leakage is the supply power of a DC operating point in each legal static state of a domino cell (PC low or high, each pair at the spacer, 0 or 1; 18 states for dr_and2), and in all 16 input states of dr_chk2. cell_leakage_power is their mean.
+* Leakage is the supply power of a DC operating point in each legal word of a domino cell with PC low (each pair at the spacer, 0 or 1; 9 states for dr_and2), and in all 16 input states of dr_chk2. cell_leakage_power is their mean.
 * A static arc's rise_power is the energy while the output rises less C V squared, and its fall_power the energy while it falls, averaged over the side states.
 
-Note that leakage depends strongly on PC. With PC low, dr_and2 leaks about 170 to 185 pW at typ_1p20V_25C. With PC high and a dynamic node floating, the node settles near 0.8 V (as the retention bench also shows) and the output inverter then draws about 2 uA (2.4 uW). If you stop the clock for long, stop it with PC low.
+Leakage is stated for PC-low states only (review P1). With PC low the precharge PMOS holds every dynamic node, and the DC operating point is the state the cell really holds. With PC high a node that no input pulls down floats, and its DC operating point is a drifted level: the node settles near 0.8 V (as the retention bench also shows) and the output inverter then draws about 2 uA (2.4 uW at typ_1p20V_25C). Before this change those states made dr_and2's cell_leakage_power 353,528 pW at typ_1p20V_25C against 15,336 pW at slow_1p08V_125C. With PC-low states only it is 176.1 pW at typ and 1,201.5 pW at slow, and dr_xor2 and dr_ao21 are alike (169.7 and 1,163.6 pW, 174.1 and 1,189.8 pW), in the libraries built by ``make liberty`` from the working tree of this change and committed with it. If you stop the clock for long, stop it with PC low.
+
+tests/test_leakage.py checks that each cell's typ leakage is below its slow leakage, that a domino cell states only PC-low states and that cell_leakage_power is their mean. It also compares dr_and2's nine PC-low states at typ_1p20V_25C with a second simulation of another kind: a DC operating point of the schematic, in which the currents of the off devices that join a rail (the foot NMOS and the two output PMOS) are summed. The sum is 0.77 to 0.80 of the Liberty value; the rest is gate leakage of devices that are on, mostly the precharge PMOS and the output NMOS (a helper's run of the test on the library above).
 
 Precharge pulse width
 ---------------------
@@ -79,7 +94,7 @@ PC carries min_pulse_width_low, the shortest low pulse after which the cell has 
 
 The outputs carry 0.3 pF and the following cell, PC has the fastest and the slowest table slew, and both word orders (1 then 0, 0 then 1) are run. The width is found by bisection between 0 and 8 ns in 10 steps (about 8 ps), after a first run at 8 ns that must work. The stated value is the working end of the last bracket plus 5 percent, rounded up to 1 ps, so that a rerun of the same definition in another deck still works.
 
-signoff does not simulate min_pulse_width_low. The project's pulse_width benches (benches/pulse_width.py, once for each domino cell) therefore read the stated value from each corner's library and run their own deck with it and with 0.7 of it. The project's rows dr_and2_pulse_works, dr_and2_pulse_short_fails, dr_xor2_pulse_works and dr_xor2_pulse_short_fails need the first to work and the second to fail.
+signoff does not simulate min_pulse_width_low, with the edge arcs either: its arcs check notes "entry types that are not simulated: min_pulse_width". Written as a min_pulse_width timing group instead, the width is noted "not simulated, since no allowed input sequence shows them: dr_and2 pulse/PC-PC/fall": signoff holds the word across the pulse, and a short precharge shows only when the word changes (a trial of both forms with signoff's arcs check on libraries rewritten by hand from the built ones). The project's pulse_width benches (benches/pulse_width.py, once for each domino cell) therefore stay. They read the stated value from each corner's library and run their own deck with it and with 0.7 of it, and the rows dr_and2_pulse_works, dr_and2_pulse_short_fails and the same rows of dr_xor2 and dr_ao21 need the first to work and the second to fail.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +143,38 @@ signoff does not simulate min_pulse_width_low. The project's pulse_width benches
      - yes
 
 These figures come from the pulse_width, pulse_width_xor2 and pulse_width_ao21 benches in the ``signoff run`` of .ci/run on a clean clone of commit db66249 (build/signoff/esdualrail/spec/BENCH/CORNER/command.log), the cells that keep their Metal2 off the rails. The heavily loaded output's fall sets the width at both corners, as the second review (case S3) expected. The resized cells pull that output down with a 0.40 um NMOS instead of 0.70 um, so the widths grew from the 2.224 ns and 3.306 ns of the first dr_and2. At 0.7 of the width every cell still gives the right words, because an output at 0.37 V stays below the following cell's threshold, so the stated width is set by the 0.1 VDD output rule rather than by a wrong word.
+
+Spacer setup
+------------
+
+Each data rail of a domino cell has a setup_rising check from PC with a fall_constraint: the time by which the rail's return to the spacer (its 50 percent fall) must come before PC's 50 percent rise. A rail that is still high when PC rises lets the old word's tree discharge its node, and the old word's output rises in the new evaluation. The check is real for a chain on one PC, where the previous cell's outputs fall on its clear arc during the precharge. It also gives OpenSTA what it needs to take PC's width: OpenSTA 3.1 computes a Liberty width as 0 unless the pin also clocks another check (a trial on the two-cell netlist of tests/test_sta.py reported "0.00 required pulse width (low)" with edge arcs alone, and 3.26 with the setup arcs).
+
+The search (esdualrail/characterise.py, spacer_setup) runs every rail in every full word in which it is high and the outputs change when its pair flips. The rail falls at the trial setup before PC rises, the other rail of its pair rises 3 ns after PC, and the cell works when the old word's output stays below 0.1 VDD from PC's rise on and the new word's output ends above 0.9 VDD, each output loaded with 10 fF. PC rises at the fastest slew, which in a scratch sweep of dr_and2 at typ_1p20V_25C needed the longer setup of the two table ends. The setup table has its own index, 0.0186, 0.6408 and 2.5074 ns of the rail's slew. All instances are bisected at once between 0.6 ns after PC's rise and 1.0 ns before it, in 7 steps of 12.5 ps after a first run at 1.0 ns that must work, and the stated value is the working end plus 10 ps, rounded up to 1 ps, the longest over the rail's words.
+
+Most setups are negative: the rail may still fall a little after PC rises, because the precharge PMOS must turn off and the foot turn on before the node moves. In the libraries committed with this change they run from -0.14 to +0.235 ns at typ_1p20V_25C (the largest, dr_xor2's A_T at the slowest slew) and from -0.39 to +0.035 ns at slow_1p08V_125C.
+
+signoff does not simulate the setups ("not simulated, since no allowed input sequence shows them"). The project's spacer_setup benches (benches/spacer_setup.py, once for each domino cell, with their own deck and .meas lines) read every rail's setup at the middle slew, 0.6408 ns, and run all the cases with it and 50 ps later. The rows dr_and2_setup_works and dr_and2_setup_short_fails, and the same rows of dr_xor2 and dr_ao21, need every case to work at the stated setup and a case of every rail to fail 50 ps later. A fixed 50 ps replaces the 0.7 of the pulse-width benches, because a setup near 0 would move by almost nothing.
+
+The criterion is the outputs', not the node's. At the stated setup the old word's dynamic node falls to 0.62 to 0.73 V in these benches (the lowest, dr_xor2 at slow_1p08V_125C, 0.62 V, with its output at 0.08 V), so a cell whose rail returns this late has spent most of its noise margin for that evaluation. The upset study must take a late spacer into account or assume the full setup plus margin.
+
+Timing a block in OpenSTA
+-------------------------
+
+tests/test_sta.py times a two-cell netlist (tests/cases/sta_two_cells.v: two dr_and2 in series and a dr_chk2 on both results) with OpenSTA 3.1 on the built typical library. Each point below names the test that shows it.
+
+1. Put the clock on the precharge driver's input and propagate it: ``create_clock -name pc -period P -waveform {0 H} [get_ports clock]`` and ``set_propagated_clock [all_clocks]``. PC is then a clock end in every domino cell, and ``report_check_types -min_pulse_width -violators -verbose`` checks each cell's PC low time against min_pulse_width_low. With PC through a kit sg13g2_buf_4, only core/u1/PC and core/u2/PC are reported, each with "3.257000 required pulse width (low)" against "1.008273 actual pulse width" (test_propagated_clock_through_kit_buffer). With an ideal clock a 1.0 ns low phase reads "u1/PC (low) 3.257000 1.000000 -2.257000 (VIOLATED)", one 0.01 ns under the width is reported, and one at the width is not (test_short_low_phase, test_width_limit). Without ``-max_count`` the report lists only the worst pin.
+2. Capture a word at a fixed evaluation time, never on DONE: ``set_output_delay D -clock pc -clock_fall`` on the captured rails, DONE and ERR, so that every evaluation path from PC's rise must arrive by the capture time. The path to ERR runs u1/PC, u1/X_T, u2/X_T, u3/ERR and is checked at the clock's fall edge (test_evaluation_capture).
+3. Time the precharge: ``set sta_preset_clear_arcs_enabled 1``. OpenSTA disables clear arcs by default, and then no falling output is timed at all. With it, the path from PC's fall through u1/X_F (falling) to u2/A_F is checked against u2's setup at PC's next rise (test_precharge_path). The low phase must cover the slowest clear arc into the next stage plus its setup.
+4. The outputs are data, so load and slew limits hold under a clock: with 0.5 pF on the outputs and create_clock present, max-capacitance violations are listed on u2/X_T, u2/X_F, u3/DONE and u3/ERR (test_output_capacitance_with_clock), and report_power books nothing as Clock (test_power_not_all_clock). In the trial that opened this work, on the library with combinational PC arcs, create_clock removed all four violations and report_power booked all 51.9 uW as Clock.
+
+OpenSTA does not check:
+
+* that inputs only rise while PC is high: the setups have only a fall_constraint, and the cells have no hold or no-change check, so a rail that falls during evaluation is accepted (a helper's scratch run with ``set_input_delay 0.5`` on a_t reported the late fall as met);
+* how long PC stays high: the library states no high-time limit, so the 400 us retention limit of the keeperless nodes is the user's to keep (a helper's scratch run with 500 us of PC high reported only the low width);
+* the code on a pair: timing sees arcs, not levels, so the illegal code (1,1) and ERR's value are never checked;
+* charge sharing and coupling, which are in no table.
+
+Run and width times of OpenSTA are 32-bit floats, so a low phase exactly equal to the width may be reported as violated by one rounding step; the test sets the clean case one part per million above the width.
 
 Thesis comparison
 -----------------
@@ -207,7 +254,7 @@ These figures come from the thesis bench in the ``signoff run`` of .ci/run on a 
 Verilog models
 --------------
 
-verilog/NAME.v holds the function, written by hand from the thesis's formulas (Evaluation of Error-Detectable Dual-Rail Domino Circuits, section 1.3). In a domino cell PC low forces both outputs to 0. tests/test_verilog.py runs dr_chk2's model under Icarus Verilog through all 16 input states, the illegal code on one pair beside the spacer on the other among them, and compares DONE and ERR with the two formulas. The specify block between the two marker comments is written by esdualrail.verilog from the typical library, one path for each Liberty arc, with every delay taken at the table's second slew (0.174 ns) and second load (0.0234 pF). Edit the function in verilog/NAME.v and run ``make verilog views`` to refresh the block.
+verilog/NAME.v holds the function, written by hand from the thesis's formulas (Evaluation of Error-Detectable Dual-Rail Domino Circuits, section 1.3). In a domino cell PC low forces both outputs to 0. tests/test_verilog.py runs dr_chk2's model under Icarus Verilog through all 16 input states, the illegal code on one pair beside the spacer on the other among them, and compares DONE and ERR with the two formulas. The specify block between the two marker comments is written by esdualrail.verilog from the typical library, one path for each related pin and output, with every delay taken at the table's second slew (0.174 ns) and second load (0.0234 pF). PC's path takes its rise from the rising_edge arc and its fall from the clear arc, and the setups are not written. Edit the function in verilog/NAME.v and run ``make verilog views`` to refresh the block.
 
 Run time
 --------

@@ -2,6 +2,7 @@
 
 import math
 import os
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
@@ -37,6 +38,18 @@ PULSE_DATA_LEAD = 0.5e-9
 PULSE_DATA_LAG = 0.2e-9
 FOLLOWER_LOAD = 10e-15
 RESTORED = 0.9
+
+# Spacer setup search: how long before PC's rise a rail must be back at the spacer.
+# The setup table has its own index, the fastest, middle and slowest slew of the tables,
+# and PC rises at the fastest slew, which asks the longest setup of the two ends.
+SETUP_SLEWS = (SLEWS[0], SLEWS[2], SLEWS[4])
+SETUP_EARLIEST = -0.6e-9  # the rail falls 0.6 ns after PC rises
+SETUP_LATEST = 1.0e-9
+SETUP_STEPS = 7
+SETUP_MARGIN = 10e-12
+SETUP_LEAD = 3.2e-9  # from the start to PC's rise, so that the slowest fall starts after it
+SETUP_NEW = 3.0e-9  # from PC's rise to the new word, after the latest fall has ended
+SETUP_HOLD = 3.0e-9  # from the new word to the end, in which the right output rises
 
 
 class CharacterisationError(Exception):
@@ -361,9 +374,13 @@ def measure_static(trial, data):
 # Leakage
 
 def leakage_states(cell):
+    """Every input state of a static cell, and every word with PC low of a domino cell.
+
+    With PC high a dynamic node that no input pulls down floats, and its DC operating
+    point is a drifted level that no cell in use holds for long (review P1)."""
     if cell.CLOCK is None:
         return logic.states(cell)
-    return [{cell.CLOCK: clock, **word} for clock in (0, 1) for word in logic.words(cell)]
+    return [{cell.CLOCK: 0, **word} for word in logic.words(cell)]
 
 
 def leakage_deck(cell, corner, netlist):
@@ -518,6 +535,127 @@ def pulse_width(cell, corner, netlist, folder, record):
     return math.ceil(round(high * PULSE_MARGIN / 1e-12, 6)) * 1e-12
 
 
+# Spacer setup
+
+def setup_cases(cell):
+    """(rail, word) for each data rail and each full word in which the rail is high and the outputs change
+    when its pair flips: if the rail returns to the spacer late, the word's tree still conducts through it."""
+    full = [word for word in logic.words(cell) if all(word[true] != word[false] for true, false in cell.PAIRS)]
+    found = []
+    for pair in cell.PAIRS:
+        for rail in pair:
+            other = pair[1] if rail == pair[0] else pair[0]
+            for word in full:
+                flipped = {**word, rail: 0, other: 1}
+                if word[rail] and any(logic.output_level(cell, pin, word) != logic.output_level(cell, pin, flipped)
+                                      for pin in cell.FUNCTION):
+                    found.append((rail, word))
+    if not found:
+        raise CharacterisationError(f"{cell.NAME}: no rail has a word that its late return would spoil")
+    return found
+
+
+def setup_instances(cell):
+    """(rail, word, slew) of every instance of a setup deck, in a fixed order."""
+    return [(rail, word, slew) for rail, word in setup_cases(cell) for slew in SETUP_SLEWS]
+
+
+def setup_times():
+    rise = picoseconds(START + SETUP_LEAD)
+    new = picoseconds(rise + SETUP_NEW)
+    return rise, new, picoseconds(new + SETUP_HOLD)
+
+
+def setup_deck(cell, corner, netlist, offsets):
+    """One run with an instance for each (rail, word, slew): the rail falls offsets[i] before PC rises, and the
+    other rail of its pair rises later, so that the outputs must change from the old word's to the new one's."""
+    vdd = corner.vdd
+    rise, new, end = setup_times()
+    cases = setup_instances(cell)
+    if len(offsets) != len(cases):
+        raise CharacterisationError(f"{cell.NAME}: {len(offsets)} setup offsets for {len(cases)} instances")
+    lines = [f"{cell.NAME} spacer setup at {corner.name}", *corners.model_lines(corner), f".include {netlist}"]
+    saves = []
+    for index, ((rail, word, slew), offset) in enumerate(zip(cases, offsets)):
+        pair = next(pair for pair in cell.PAIRS if rail in pair)
+        other = pair[1] if rail == pair[0] else pair[0]
+        lines += [f"* instance {index}: {rail} of {word_name(word.items())} at slew {slew * 1e12:.4g} ps, "
+                  f"{offset * 1e12:.1f} ps before PC", f"Vvdd_{index} vdd_{index} 0 {vdd:g}",
+                  f"V{node(cell.CLOCK, index)} {node(cell.CLOCK, index)} 0 "
+                  f"{pwl(edges(vdd, 0, [(rise, min(SLEWS))]), 9)}"]
+        for pin in logic.data_rails(cell):
+            if pin == rail:
+                points = edges(vdd, 1, [(rise - offset, slew)])
+            elif pin == other:
+                points = edges(vdd, 0, [(new, QUICK_SLEW)])
+            else:
+                points = [(0.0, vdd * word[pin])]
+            lines.append(f"V{node(pin, index)} {node(pin, index)} 0 {pwl(points, 9)}")
+        ports = ["0" if port == "VSS" else node(port, index) for port in cell.PORTS]
+        lines.append(f"X{index} {' '.join(ports)} {cell.NAME}")
+        lines += [f"C{node(pin, index)} {node(pin, index)} 0 {FOLLOWER_LOAD:g}" for pin in cell.FUNCTION]
+        saves += [f"v({node(pin, index)})" for pin in cell.FUNCTION]
+    lines += [f".option {OPTIONS}", ".control", f"save {' '.join(saves)}", f"tran 1p {end:.12g} 0 {MAX_STEP:g}",
+              "set wr_singlescale", f"wrdata setup.txt {' '.join(saves)}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines), len(saves)
+
+
+def setup_works(cell, vdd, data):
+    """For each instance, whether the old word's output stayed within 10 percent of VSS from PC's rise to the
+    end, and the new word's output ended within 10 percent of VDD."""
+    rise, _, end = setup_times()
+    time, outputs = data[:, 0], list(cell.FUNCTION)
+    cases = setup_instances(cell)
+    if data.shape[1] != 1 + len(outputs) * len(cases):
+        raise CharacterisationError(f"{cell.NAME}: {data.shape[1]} setup columns, expected {1 + len(outputs) * len(cases)}")
+    found = []
+    for index, (rail, word, _) in enumerate(cases):
+        pair = next(pair for pair in cell.PAIRS if rail in pair)
+        flipped = {**word, rail: 0, (pair[1] if rail == pair[0] else pair[0]): 1}
+        levels = dict(zip(outputs, data[:, 1 + index * len(outputs):1 + (index + 1) * len(outputs)].T))
+        works = True
+        for pin in outputs:
+            if logic.output_level(cell, pin, flipped):
+                works &= waves.level_at(time, levels[pin], end) >= RESTORED * vdd
+            else:
+                works &= waves.stays_low(time, levels[pin], vdd, rise, end, waves.SETTLED)
+        found.append(works)
+    return found
+
+
+def spacer_setup(cell, corner, netlist, folder, record):
+    """{rail: [setup at each of SETUP_SLEWS]}, the longest over the rail's words, by bisection of every
+    instance at once in a fixed number of steps."""
+
+    def works(offsets, step):
+        deck, count = setup_deck(cell, corner, netlist, offsets)
+        run = ngspice.run(deck, folder / f"setup{step:02d}", "setup")
+        record(run)
+        return setup_works(cell, corner.vdd, ngspice.read_columns(run.folder / "setup.txt", count))
+
+    cases = setup_instances(cell)
+    low, high = [SETUP_EARLIEST] * len(cases), [SETUP_LATEST] * len(cases)
+    if not all(works(high, 0)):
+        raise CharacterisationError(f"{cell.NAME} at {corner.name}: a rail back at the spacer "
+                                    f"{SETUP_LATEST * 1e9:g} ns before PC rises still spoils the next word")
+    for step in range(1, SETUP_STEPS + 1):
+        middle = [(a + b) / 2 for a, b in zip(low, high)]
+        for index, good in enumerate(works(middle, step)):
+            if good:
+                high[index] = middle[index]
+            else:
+                low[index] = middle[index]
+
+    # state the working end of each bracket with a margin, rounded up to the picosecond
+    table = {}
+    for (rail, _, slew), value in zip(cases, high):
+        stated = math.ceil(round((value + SETUP_MARGIN) / 1e-12, 6)) * 1e-12
+        row = table.setdefault(rail, [None] * len(SETUP_SLEWS))
+        at = SETUP_SLEWS.index(slew)
+        row[at] = stated if row[at] is None else max(row[at], stated)
+    return table
+
+
 # Whole cell
 
 @dataclass
@@ -530,15 +668,19 @@ class Result:
     pulse: float
     runs: int
     cpu_seconds: float
+    setup: dict = None  # rail: [setup at each of SETUP_SLEWS]
 
 
 class Recorder:
+    """The count and CPU time of one cell corner's runs, which several threads add to."""
+
     def __init__(self):
-        self.runs, self.cpu = 0, 0.0
+        self.runs, self.cpu, self.lock = 0, 0.0, threading.Lock()
 
     def __call__(self, run):
-        self.runs += 1
-        self.cpu += run.cpu_seconds
+        with self.lock:
+            self.runs += 1
+            self.cpu += run.cpu_seconds
 
 
 def characterise(jobs, folder, workers=None):
@@ -573,6 +715,8 @@ def characterise(jobs, folder, workers=None):
                 "leakage": pool.submit(leak, cell, corner, netlist),
                 "pulse": None if static else pool.submit(pulse_width, cell, corner, netlist,
                                                          folder / corner.name / cell.NAME, recorders[key]),
+                "setup": None if static else pool.submit(spacer_setup, cell, corner, netlist,
+                                                         folder / corner.name / cell.NAME, recorders[key]),
             }
         results = {}
         for cell, corner, netlist in jobs:
@@ -580,8 +724,9 @@ def characterise(jobs, folder, workers=None):
             parts = futures[key]
             points = gather([(trial, future.result()) for trial, future in parts["trials"]])
             pulse = parts["pulse"].result() if parts["pulse"] else None
+            setup = parts["setup"].result() if parts["setup"] else None
             results[key] = Result(cell, corner, points, [trial for trial, _ in parts["trials"] if trial.slew == SLEWS[0]],
-                                  parts["leakage"].result(), pulse, 0, 0.0)
+                                  parts["leakage"].result(), pulse, 0, 0.0, setup)
     for key, result in results.items():
         result.runs, result.cpu_seconds = recorders[key].runs, recorders[key].cpu
     return results

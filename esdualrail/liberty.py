@@ -34,6 +34,8 @@ def domino_cell(result):
     vdd = corner.vdd
     clock_arcs, data_arcs = logic.clock_arcs(cell), logic.data_arcs(cell)
     pins = []
+    if missing := [rail for rail in logic.data_rails(cell) if rail not in (result.setup or {})]:
+        raise CharacterisationError(f"{cell.NAME} at {result.corner.name}: no setup of {', '.join(missing)}")
 
     # input capacitance from every edge of each pin at the fastest slew and lightest load
     charges = {pin: [] for pin in [cell.CLOCK] + logic.data_rails(cell)}
@@ -48,22 +50,33 @@ def domino_cell(result):
     pins.append({"name": cell.CLOCK, "direction": "input", "clock": True,
                  "capacitance": mean(charges[cell.CLOCK]), "min_pulse_width_low": result.pulse,
                  "power": [clock_power]})
+    # each rail must be back at the spacer a setup before PC rises, which also makes OpenSTA
+    # take PC's width, since it computes a Liberty width only at a pin that clocks a check
     for rail in logic.data_rails(cell):
-        pins.append({"name": rail, "direction": "input", "capacitance": mean(charges[rail])})
+        pins.append({"name": rail, "direction": "input", "capacitance": mean(charges[rail]),
+                     "timing": [{"related": cell.CLOCK, "type": "setup_rising",
+                                 "fall_constraint": result.setup[rail]}]})
 
+    # PC launches the outputs: its rise evaluates (an edge arc) and its fall clears them (a clear arc)
     for output in cell.FUNCTION:
         timing, power = [], []
         for arc in [a for a in clock_arcs + data_arcs if a.output == output]:
             entry = {"related": arc.related}
-            entry["cell_rise"], entry["rise_transition"] = characterise.slowest_tables(result, arc, "rise")
+            rise_tables = characterise.slowest_tables(result, arc, "rise")
             names = characterise.arc_trials(result, arc)
             energy = {"related": arc.related,
                       "rise_power": characterise.mean_table(
                           result, names, lambda p, i: p.evaluate_energy - characterise.load_of(i) * vdd ** 2)}
             if arc.related == cell.CLOCK:
-                entry["cell_fall"], entry["fall_transition"] = characterise.slowest_tables(result, arc, "fall")
+                entry["type"] = "rising_edge"
+                entry["cell_rise"], entry["rise_transition"] = rise_tables
+                fall_tables = characterise.slowest_tables(result, arc, "fall")
+                timing += [entry, {"related": arc.related, "type": "clear",
+                                   "cell_fall": fall_tables[0], "fall_transition": fall_tables[1]}]
                 energy["fall_power"] = characterise.mean_table(result, names, lambda p, i: p.precharge_energy)
-            timing.append(entry)
+            else:
+                entry["cell_rise"], entry["rise_transition"] = rise_tables
+                timing.append(entry)
             power.append(energy)
         pins.append(output_pin(cell, output, timing, power))
 
@@ -133,6 +146,8 @@ def report(results, seconds):
         line = f"{name} at {corner}: {result.runs} ngspice runs, {result.cpu_seconds:.1f} CPU-seconds"
         if result.cell.CLOCK:
             line += f", min_pulse_width_low of {result.cell.CLOCK} {result.pulse * 1e12:.1f} ps"
+            longest = max(value for row in result.setup.values() for value in row)
+            line += f", longest spacer setup {longest * 1e12:.0f} ps"
         lines.append(line)
         total_runs += result.runs
         total_cpu += result.cpu_seconds
@@ -172,7 +187,7 @@ def main(argv=None):
             described = [describe(cell, results, corner) for cell in loaded]
             header = (f"{library}: written by esdualrail.liberty from ngspice runs on the netlists of "
                       f"signoff extract; do not edit.")
-            text = libfile.write(library, corner, described, SLEWS, LOADS, header)
+            text = libfile.write(library, corner, described, SLEWS, LOADS, header, characterise.SETUP_SLEWS)
             (out / f"{library}.lib").write_text(text)
             print(f"liberty: wrote {out / library}.lib", flush=True)
         summary = report(results, time.monotonic() - started)

@@ -19,6 +19,7 @@ THRESHOLDS = {
 DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
 PIN_ENERGY_TEMPLATE = "energy_5"
+SETUP_TEMPLATE = "setup_3"
 
 
 class LibertyError(Exception):
@@ -38,7 +39,8 @@ def table(lines, indent, kind, template, values, slews, loads=None):
     lines.append(f"{pad}{kind} ({template}) {{")
     lines.append(f'{pad}  index_1 ("{row(s / TIME_UNIT for s in slews)}");')
     if loads is None:
-        lines.append(f'{pad}  values ("{row(v / ENERGY_UNIT for v in values)}");')
+        scale = TIME_UNIT if "constraint" in kind else ENERGY_UNIT
+        lines.append(f'{pad}  values ("{row(v / scale for v in values)}");')
     else:
         lines.append(f'{pad}  index_2 ("{row(c / CAP_UNIT for c in loads)}");')
         scale = ENERGY_UNIT if "power" in kind else TIME_UNIT
@@ -47,8 +49,9 @@ def table(lines, indent, kind, template, values, slews, loads=None):
     lines.append(f"{pad}}}")
 
 
-def write(library, corner, cells, slews, loads, header):
-    """Liberty text for one corner. Every figure in cells is in SI units."""
+def write(library, corner, cells, slews, loads, header, setup_slews=()):
+    """Liberty text for one corner. Every figure in cells is in SI units. Every pin may take the largest
+    slew of the tables and no more, so that OpenSTA flags a slew beyond them."""
     lines = [f"/* {header} */", f"library ({library}) {{", "  delay_model : table_lookup;",
              '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1uA";',
              '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1pW";',
@@ -59,7 +62,8 @@ def write(library, corner, cells, slews, loads, header):
               f"  operating_conditions ({corner.name}) {{", "    process : 1;",
               f"    temperature : {number(corner.temp)};", f"    voltage : {number(corner.vdd)};", "  }",
               f"  default_operating_conditions : {corner.name};",
-              f"  voltage_map (VDD, {number(corner.vdd)});", "  voltage_map (VSS, 0);"]
+              f"  voltage_map (VDD, {number(corner.vdd)});", "  voltage_map (VSS, 0);",
+              f"  default_max_transition : {number(max(slews) / TIME_UNIT)};"]
 
     # table templates
     lines += [f"  lu_table_template ({DELAY_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
@@ -72,14 +76,17 @@ def write(library, corner, cells, slews, loads, header):
               f'    index_2 ("{row(c / CAP_UNIT for c in loads)}");', "  }",
               f"  power_lut_template ({PIN_ENERGY_TEMPLATE}) {{", "    variable_1 : input_transition_time;",
               f'    index_1 ("{row(s / TIME_UNIT for s in slews)}");', "  }"]
+    if setup_slews:
+        lines += [f"  lu_table_template ({SETUP_TEMPLATE}) {{", "    variable_1 : constrained_pin_transition;",
+                  f'    index_1 ("{row(s / TIME_UNIT for s in setup_slews)}");', "  }"]
 
     for cell in cells:
-        write_cell(lines, cell, slews, loads)
+        write_cell(lines, cell, slews, loads, setup_slews)
     lines += ["}", ""]
     return "\n".join(lines)
 
 
-def write_cell(lines, cell, slews, loads):
+def write_cell(lines, cell, slews, loads, setup_slews=()):
     lines.append(f"  cell ({cell['name']}) {{")
     lines.append(f"    area : {number(cell['area'])};")
     lines.append(f"    cell_leakage_power : {number(cell['cell_leakage'] / LEAKAGE_UNIT)};")
@@ -91,11 +98,11 @@ def write_cell(lines, cell, slews, loads):
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
     for pin in cell.get("pins", ()):
-        write_pin(lines, pin, slews, loads)
+        write_pin(lines, pin, slews, loads, setup_slews)
     lines.append("  }")
 
 
-def write_pin(lines, pin, slews, loads):
+def write_pin(lines, pin, slews, loads, setup_slews=()):
     lines += [f"    pin ({pin['name']}) {{", f"      direction : {pin['direction']};",
               "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
     if pin.get("clock"):
@@ -108,12 +115,23 @@ def write_pin(lines, pin, slews, loads):
         lines.append(f'      function : "{pin["function"]}";')
     if "max_capacitance" in pin:
         lines.append(f"      max_capacitance : {number(pin['max_capacitance'] / CAP_UNIT)};")
+    if pin["direction"] in ("input", "output"):
+        lines.append(f"      max_transition : {number(max(slews) / TIME_UNIT)};")
     for arc in pin.get("timing", ()):
-        lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
-                  "        timing_sense : positive_unate;", "        timing_type : combinational;"]
+        # an edge arc has no sense; a combinational or clear arc is positive unate
+        kind_of = arc.get("type", "combinational")
+        lines += ["      timing () {", f'        related_pin : "{arc["related"]}";']
+        if kind_of in ("combinational", "clear"):
+            lines.append("        timing_sense : positive_unate;")
+        lines.append(f"        timing_type : {kind_of};")
         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             if kind in arc:
                 table(lines, 8, kind, DELAY_TEMPLATE, arc[kind], slews, loads)
+        if "fall_constraint" in arc:
+            if len(arc["fall_constraint"]) != len(setup_slews):
+                raise LibertyError(f"pin {pin['name']}: {len(arc['fall_constraint'])} setup values for "
+                                   f"{len(setup_slews)} slews")
+            table(lines, 8, "fall_constraint", SETUP_TEMPLATE, arc["fall_constraint"], setup_slews)
         lines.append("      }")
     for power in pin.get("power", ()):
         lines.append("      internal_power () {")

@@ -50,29 +50,45 @@ def delay_table(timing, kind, where):
     return found[0] if found else None
 
 
+CHECKS = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width")
+
+
 def paths(cell):
-    """(related pin, output, rise, fall or None, slew, load) for every timing group of a cell."""
-    found = []
+    """(related pin, output, rise, fall or None, slew, load) for every related pin and output of a cell.
+
+    An edge arc and a clear arc from one pin to one output make one path: the rise comes from the
+    arc with cell_rise and the fall from the arc with cell_fall. Checks are not paths."""
+    found = {}
     for pin in cell.all("pin"):
         for timing in pin.all("timing"):
             related = timing.attributes.get("related_pin", "")
-            where = f"cell {cell.name} pin {pin.name} timing ({related})"
+            kind = timing.attributes.get("timing_type", "combinational")
+            where = f"cell {cell.name} pin {pin.name} timing ({related}, {kind})"
             if not related:
                 raise VerilogError(f"{where}: no related_pin")
-
-            # take rise, and fall where the arc has it
-            rise_table = delay_table(timing, "cell_rise", where)
-            fall_table = delay_table(timing, "cell_fall", where)
-            if rise_table is None:
-                raise VerilogError(f"{where}: no cell_rise")
-            rise, slew, load = grid_value(rise_table, f"{where} cell_rise")
-            fall = None
-            if fall_table is not None:
-                fall, *point = grid_value(fall_table, f"{where} cell_fall")
-                if point != [slew, load]:
-                    raise VerilogError(f"{where}: cell_rise and cell_fall differ in their grid")
-            found.append((related, pin.name, rise, fall, slew, load))
-    return found
+            if kind in CHECKS:
+                continue
+            entry = found.setdefault((related, pin.name), {})
+            for edge in ("rise", "fall"):
+                table = delay_table(timing, f"cell_{edge}", where)
+                if table is None:
+                    continue
+                if edge in entry:
+                    raise VerilogError(f"{where}: a second cell_{edge} from {related}")
+                entry[edge] = grid_value(table, f"{where} cell_{edge}")
+    paths_found = []
+    for (related, output), entry in found.items():
+        where = f"cell {cell.name} pin {output} from {related}"
+        if "rise" not in entry:
+            raise VerilogError(f"{where}: no cell_rise")
+        rise, slew, load = entry["rise"]
+        fall = None
+        if "fall" in entry:
+            fall, *point = entry["fall"]
+            if point != [slew, load]:
+                raise VerilogError(f"{where}: cell_rise and cell_fall differ in their grid")
+        paths_found.append((related, output, rise, fall, slew, load))
+    return paths_found
 
 
 def specify(name, found):

@@ -6,12 +6,13 @@ import re
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from esdualrail import characterise, corners, libfile, liberty, logic, ngspice
-from esdualrail.cells import dr_and2, dr_chk2
+from esdualrail.cells import dr_and2, dr_chk2, dr_xor2
 from esdualrail.characterise import LOADS, SLEWS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -775,9 +776,11 @@ def test_run_without_ngspice_fails(tmp_path, monkeypatch):
 # Second simulation of one delay
 
 def table_value(cell, output, related, kind, slew, load):
-    """One entry of a table of the typical Liberty, at a slew in ns and a load in pF."""
+    """One entry of a table of the typical Liberty, at a slew in ns and a load in pF; PC's rise and fall
+    lie in two arcs, each with one of the tables."""
     pin = libfile.read(LIBRARY).one("cell", cell).one("pin", output)
-    arcs = [group for group in pin.all("timing") if group.attributes.get("related_pin") == related]
+    arcs = [group for group in pin.all("timing")
+            if group.attributes.get("related_pin") == related and group.all(kind)]
     assert len(arcs) == 1
     tables = arcs[0].all(kind)
     assert len(tables) == 1
@@ -839,3 +842,104 @@ def test_second_simulation_of_dr_chk2_agrees_with_the_liberty(tmp_path):
     check_against_tables(max(found[f"rise_{side}"] for side in sides), max(found[f"fall_{side}"] for side in sides),
                          table_value("dr_chk2", "DONE", "A_T", "cell_rise", 0.174, 0.0648),
                          table_value("dr_chk2", "DONE", "A_T", "cell_fall", 0.174, 0.0648))
+
+
+# Spacer setup search
+
+def test_setup_cases_of_dr_and2():
+    # each rail spoils one word: A_T and B_T the word one, A_F and B_F the zero in which the other pair is one
+    cases = characterise.setup_cases(dr_and2)
+    assert cases == [("A_T", WORD_ONE), ("A_F", {"A_T": 0, "A_F": 1, "B_T": 1, "B_F": 0}),
+                     ("B_T", WORD_ONE), ("B_F", {"A_T": 1, "A_F": 0, "B_T": 0, "B_F": 1})]
+
+
+def test_setup_cases_of_a_cell_without_one_fail():
+    class Stuck:
+        NAME, CLOCK, PAIRS, FUNCTION = "stuck", "PC", (("A_T", "A_F"),), {"X_T": "PC & A_T & A_F", "X_F": "PC & A_T & A_F"}
+
+    with pytest.raises(characterise.CharacterisationError, match="no rail"):
+        characterise.setup_cases(Stuck)
+
+
+def setup_data(peaks=None, rights=None):
+    """Data of every setup instance of dr_and2: the old word's output peaks and the new one's ends as given."""
+    rise, _, end = characterise.setup_times()
+    time = np.linspace(0.0, end, 2001)
+    cases = characterise.setup_instances(dr_and2)
+    columns = [time]
+    for index, (rail, word, _) in enumerate(cases):
+        peak = (peaks or {}).get(index, 0.02 * VDD)
+        right = (rights or {}).get(index, VDD)
+        flipped = {**word, rail: 0, ("A_F" if rail == "A_T" else "A_T" if rail == "A_F" else
+                                     "B_F" if rail == "B_T" else "B_T"): 1}
+        for pin in dr_and2.FUNCTION:
+            if logic.output_level(dr_and2, pin, flipped):
+                columns.append(held(time, (0, 0.0), (end - 1 * NS, 0.0), (end - 0.5 * NS, right)))
+            else:
+                columns.append(held(time, (0, 0.0), (rise + 0.2 * NS, 0.0), (rise + 0.3 * NS, peak), (rise + 0.35 * NS, peak),
+                                    (rise + 0.45 * NS, 0.0)))
+    return np.column_stack(columns)
+
+
+@pytest.mark.parametrize("peak, right, works", [
+    (0.1 * VDD - 1e-3, VDD, True),
+    (0.1 * VDD + 1e-3, VDD, False),
+    (0.0, 0.9 * VDD, True),
+    (0.0, 0.9 * VDD - 1e-3, False),
+], ids=["peak under", "peak over", "right at", "right under"])
+def test_setup_works_just_past_each_limit(peak, right, works):
+    found = characterise.setup_works(dr_and2, VDD, setup_data({5: peak}, {5: right}))
+    assert found[5] is works
+    assert all(found[:5] + found[6:])
+
+
+def test_setup_works_fails_on_a_short_record():
+    with pytest.raises(characterise.CharacterisationError, match="setup columns"):
+        characterise.setup_works(dr_and2, VDD, setup_data()[:, :-1])
+
+
+def fake_setup(monkeypatch, knee):
+    """Stand in for the setup runs: instance i works when its offset is at least knee(i); return the offsets tried."""
+    tried = []
+    monkeypatch.setattr(characterise, "setup_deck", lambda cell, corner, netlist, offsets: (tried.append(list(offsets)), 0)[::-1])
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, stem: ngspice.Run("", 0.0, Path(folder)))
+    monkeypatch.setattr(ngspice, "read_columns", lambda path, count: None)
+    monkeypatch.setattr(characterise, "setup_works",
+                        lambda cell, vdd, data: [offset >= knee(index) for index, offset in enumerate(tried[-1])])
+    return tried
+
+
+@pytest.mark.parametrize("order", ["first word slower", "second word slower"])
+def test_spacer_setup_takes_the_longest_word_of_each_rail(monkeypatch, tmp_path, order):
+    # dr_xor2's A_T spoils two words; give them knees 100 ps apart, in both orders
+    cases = characterise.setup_instances(dr_xor2)
+    first = [index for index, (rail, word, slew) in enumerate(cases) if rail == "A_T"]
+    words = sorted({characterise.word_name(cases[index][1].items()) for index in first})
+    slow = words[0] if order == "first word slower" else words[1]
+
+    def knee(index):
+        rail, word, _ = cases[index]
+        return 150 * PS if rail == "A_T" and characterise.word_name(word.items()) == slow else 50 * PS
+
+    tried = fake_setup(monkeypatch, knee)
+    records = []
+    table = characterise.spacer_setup(dr_xor2, CORNER, NETLIST, tmp_path, records.append)
+    assert len(tried) == len(records) == characterise.SETUP_STEPS + 1
+    assert tried[0] == [characterise.SETUP_LATEST] * len(cases)
+
+    # 1.6 ns in 128 steps of 12.5 ps: the working end is at 150 ps (or 50 ps), plus 10 ps
+    assert table["A_T"] == pytest.approx([160 * PS] * len(characterise.SETUP_SLEWS), abs=1e-16)
+    assert table["B_F"] == pytest.approx([60 * PS] * len(characterise.SETUP_SLEWS), abs=1e-16)
+
+
+def test_spacer_setup_fails_past_the_latest(monkeypatch, tmp_path):
+    tried = fake_setup(monkeypatch, lambda index: characterise.SETUP_LATEST + (1 * PS if index == 3 else 0))
+    with pytest.raises(characterise.CharacterisationError, match="still spoils the next word"):
+        characterise.spacer_setup(dr_and2, CORNER, NETLIST, tmp_path, lambda run: None)
+    assert len(tried) == 1
+
+
+def test_domino_liberty_without_a_setup_fails():
+    partial = SimpleNamespace(cell=dr_and2, corner=CORNER, setup={"A_T": [0.0] * 3}, trials=[], points={})
+    with pytest.raises(characterise.CharacterisationError, match="no setup of A_F"):
+        liberty.domino_cell(partial)

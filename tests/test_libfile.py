@@ -153,3 +153,54 @@ def test_read_of_the_kit_liberty():
     cell = library.one("cell", "sg13g2_and2_1")
     assert cell.numbers("area") > 0
     assert {pin.name for pin in cell.all("pin")} == {"A", "B", "X"}
+
+
+# Edge arcs, spacer setup and transition limits
+
+def domino_cell():
+    """A one-input domino cell: PC evaluates X on an edge arc and clears it on a clear arc, and A has a setup."""
+    rise, fall = [[101e-12, 102e-12], [111e-12, 112e-12]], [[121e-12, 122e-12], [131e-12, 132e-12]]
+    slew = [[31e-12, 32e-12], [41e-12, 42e-12]]
+    return {"name": "stage", "area": 12.5, "cell_leakage": 2e-11, "leakage": [("!PC&A", 3e-11), ("!PC&!A", 1e-11)],
+            "pins": [{"name": "PC", "direction": "input", "capacitance": 2.5e-15, "clock": True,
+                      "min_pulse_width_low": 2.224e-9},
+                     {"name": "A", "direction": "input", "capacitance": 1.5e-15,
+                      "timing": [{"related": "PC", "type": "setup_rising", "fall_constraint": [-40e-12, 25e-12]}]},
+                     {"name": "X", "direction": "output", "function": "(PC&A)", "max_capacitance": 3e-13,
+                      "timing": [{"related": "PC", "type": "rising_edge", "cell_rise": rise, "rise_transition": slew},
+                                 {"related": "PC", "type": "clear", "cell_fall": fall, "fall_transition": slew},
+                                 {"related": "A", "cell_rise": rise, "rise_transition": slew}]}]}
+
+
+def test_round_trip_of_edge_arcs_and_a_setup(tmp_path):
+    path = tmp_path / "stage.lib"
+    path.write_text(libfile.write("stage_typ", CORNER, [domino_cell()], SLEWS, LOADS, "test library", (20e-12, 150e-12)))
+    library = libfile.read(path)
+    assert library.numbers("default_max_transition") == pytest.approx(0.2)
+    template = library.one("lu_table_template", libfile.SETUP_TEMPLATE)
+    assert template.attributes["variable_1"] == "constrained_pin_transition"
+    assert template.values("index_1") == pytest.approx([0.02, 0.15])
+    cell = library.one("cell", "stage")
+    for name in ("PC", "A", "X"):
+        assert cell.one("pin", name).numbers("max_transition") == pytest.approx(0.2)
+
+    # the edge arc has no sense, the clear and combinational arcs are positive unate
+    arcs = cell.one("pin", "X").all("timing")
+    assert [arc.attributes["timing_type"] for arc in arcs] == ["rising_edge", "clear", "combinational"]
+    assert [arc.attributes.get("timing_sense") for arc in arcs] == [None, "positive_unate", "positive_unate"]
+    assert [group.kind for group in arcs[0].groups] == ["cell_rise", "rise_transition"]
+    assert [group.kind for group in arcs[1].groups] == ["cell_fall", "fall_transition"]
+
+    # the setup is in nanoseconds on its own index, and negative where the rail may fall after PC rises
+    setup = cell.one("pin", "A").all("timing")[0]
+    assert setup.attributes == {"related_pin": "PC", "timing_type": "setup_rising"}
+    table = setup.one("fall_constraint", libfile.SETUP_TEMPLATE)
+    assert table.values("index_1") == pytest.approx([0.02, 0.15])
+    assert table.values("values") == pytest.approx([-0.04, 0.025])
+
+
+def test_setup_with_a_value_missing_fails():
+    cell = domino_cell()
+    cell["pins"][1]["timing"][0]["fall_constraint"] = [-40e-12]
+    with pytest.raises(libfile.LibertyError, match="1 setup values for 2 slews"):
+        libfile.write("stage_typ", CORNER, [cell], SLEWS, LOADS, "test library", (20e-12, 150e-12))

@@ -43,24 +43,29 @@ def grid(base):
 
 
 def timing(related, output):
+    """The arcs of one path, as the library writes them: PC's rise on an edge arc and its fall on a clear arc."""
     rise, fall = ARCS[related, output]
     arc = {"related": related, "cell_rise": grid(rise), "rise_transition": grid(40e-12)}
-    if fall is not None:
-        arc.update(cell_fall=grid(fall), fall_transition=grid(30e-12))
-    return arc
+    if fall is None:
+        return [arc]
+    return [{**arc, "type": "rising_edge"},
+            {"related": related, "type": "clear", "cell_fall": grid(fall), "fall_transition": grid(30e-12)}]
 
 
 def and2_cell():
     inputs = [{"name": name, "direction": "input", "capacitance": 3e-15} for name in PORTS]
     inputs[0]["clock"] = True
+    for pin in inputs[1:]:
+        pin["timing"] = [{"related": "PC", "type": "setup_rising", "fall_constraint": [-50e-12, 20e-12]}]
     outputs = [{"name": output, "direction": "output", "function": function, "max_capacitance": 3e-13,
-                "timing": [timing(related, pin) for related, pin in ARCS if pin == output]}
+                "timing": [arc for related, pin in ARCS if pin == output for arc in timing(related, pin)]}
                for output, function in (("X_T", "(PC&A_T&B_T)"), ("X_F", "(PC&(A_F|B_F))"))]
     return {"name": "dr_and2", "area": 43.5456, "cell_leakage": 1e-10, "pins": inputs + outputs}
 
 
 def write_lib(path, cells):
-    path.write_text(libfile.write("esdualrail_typ_1p20V_25C", CORNER, cells, SLEWS, LOADS, "test library"))
+    path.write_text(libfile.write("esdualrail_typ_1p20V_25C", CORNER, cells, SLEWS, LOADS, "test library",
+                                  (SLEWS[0], SLEWS[-1])))
     return path
 
 
@@ -380,3 +385,21 @@ endmodule
 
     # allow the 1 ps precision of the timescale
     assert abs(rise - expected_rise) < 0.0006 and abs(fall - expected_fall) < 0.0006
+
+
+def test_two_rises_from_one_pin_fail(tmp_path):
+    cell = and2_cell()
+    x_t = cell["pins"][-2]
+    x_t["timing"].append({"related": "PC", "type": "rising_edge", "cell_rise": grid(1e-10), "rise_transition": grid(4e-11)})
+    lib = write_lib(tmp_path / "and2.lib", [cell])
+    with pytest.raises(verilog.VerilogError, match="a second cell_rise from PC"):
+        verilog.paths(verilog.read_lib(lib).one("cell", "dr_and2"))
+
+
+def test_clear_arc_alone_fails(tmp_path):
+    cell = and2_cell()
+    x_t = cell["pins"][-2]
+    x_t["timing"] = [arc for arc in x_t["timing"] if arc.get("type") != "rising_edge"]
+    lib = write_lib(tmp_path / "and2.lib", [cell])
+    with pytest.raises(verilog.VerilogError, match="X_T from PC: no cell_rise"):
+        verilog.paths(verilog.read_lib(lib).one("cell", "dr_and2"))

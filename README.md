@@ -20,7 +20,7 @@ Each cell has a schematic (netlists/), LEF (lef/), Liberty at typ_1p20V_25C and 
 
 A pair is written (X_F, X_T): (0,0) is the spacer, (1,0) is 0, (0,1) is 1 and (1,1) is illegal. While PC is low, every cell precharges and its outputs show the spacer. While PC is high, exactly one rail of each output rises once the inputs are valid, and inputs may only rise. The cells have no keeper, so PC may stay high for at most 400 us. Stop the clock with PC low, because a cell held in evaluation draws microamperes once its floating node has drifted (doc/liberty.rst).
 
-PC is the clock pin in Liberty. Its low pulse must be at least min_pulse_width_low, which covers the fall of an output loaded with 0.3 pF (3.257 ns for dr_and2, 3.364 ns for dr_xor2 and 3.380 ns for dr_ao21 at typ_1p20V_25C).
+PC is the clock pin in Liberty. It launches the outputs on edge arcs (a rising_edge arc for evaluation and a clear arc for the precharge fall), so OpenSTA checks PC's low pulse against min_pulse_width_low, which covers the fall of an output loaded with 0.3 pF (3.257 ns for dr_and2, 3.364 ns for dr_xor2 and 3.380 ns for dr_ao21 at typ_1p20V_25C). Each data rail must be back at the spacer a setup before PC rises, which is stated as a setup_rising check and is mostly negative. Every pin takes slews up to 2.5074 ns. doc/liberty.rst gives a recipe for timing a block in OpenSTA and says what OpenSTA does not check.
 
 Capture a word by sampling both rails of every pair, DONE and ERR at the end of a fixed evaluation time that covers the slowest data and checker path. Never capture on DONE's rise, because a strike on the last pair can show the other valid code before the true rail and ERR arrive.
 
