@@ -311,3 +311,40 @@ Every cell was redrawn so that a power grid's via stack may land anywhere on its
      - The fault still fails T.R1 with one violation.
 
 The reviewer found sound: drc, abutment, lvs, lef and original on every cell; the retention row at slow (0.2 percent of VDD at most, the lowest dynamic node at 0.84 V after 400 us); the three pulse-width benches at both corners; all seven planted faults (foot_contact_removed leaves both foot drains floating, ao21_inputs_swapped fails LVS, rail_metal2_crossing passes ``make layout`` and fails T.R1 alone); the via stacks, whose Via1 cuts land only where a strap wholly crosses a rail, with cell Metal2 at 0.315 um from a plate passing the kit's DRC; the exclusion of Metal1 tracks 1, 8, 9 and 17, where a router via would come 0.13 to 0.175 um from a plate; router access of every input pin under a VSS and a VDD strap on both track grids; the FOOT link (330 ohms at slow adds 1.4 to 1.5 ps); charge sharing into dr_xor2's contacted inner nodes (DYN_T falls to 0.936 V at slow and X_T stays under 3 mV); input-to-input coupling (dr_xor2 A_T to B_F 0.355 fF, the worst pair dr_ao21 A1_T to B1_T at 0.426 fF, dr_chk2's pairs down from 1.07 to 0.28 fF); antenna ratios inside the cells (at most 9.7 for poly and 16.5 for Metal1 and Metal2 against the kit's 200) and the kit's antenna deck on the four logic cells; and the ntap pieces between gaps (the smallest 0.126 um2 against Act.d's 0.122). The reviewer did not rebuild the 17-site dr_xor2 of b78908d, run signoff's logic, liberty, arcs and rebuilt checks (it compared the rebuilt views byte for byte instead), run LVS of its 42-instance block, or check density, block-level antennas, the fast corner or the upset study.
+
+Edge arcs and spacer setup
+--------------------------
+
+PC's arcs became a rising_edge and a clear arc, each data rail got a setup_rising check from PC on its fall (the spacer setup), leakage is stated for PC-low states only, and every pin got max_transition (doc/liberty.rst). One reviewer with no part in this work read the requirements, the plan, review rows P1 and P2 and commit afbce58, rebuilt the views in a clean clone of it (byte for byte the committed ones), and worked the cases below with ngspice on the extracted netlists, OpenSTA, Icarus Verilog and OpenROAD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - OpenSTA's write_sdf on tests/cases/sta_two_cells.v gives PC to X_F two IOPATH entries: ``(IOPATH PC X_F () (0.122::0.122))`` from the clear arc and ``(IOPATH PC X_F (0.072::0.072))`` from the edge arc, whose one value covers both edges. Icarus annotated with it takes 0.072 ns from PC's fall to X_F's fall instead of 0.122 ns. With combinational arcs the entry was ``(0.072::0.072) (0.122::0.122)`` and Icarus took 0.122 ns.
+     - costs later
+     - Open. doc/liberty.rst tells users to annotate gate-level runs with the models' specify delays, which join both arcs of PC into one path, and not with OpenSTA's SDF.
+     - Nothing runs yet; a test that writes the SDF, annotates it in Icarus and compares PC's fall delay with the clear arc's table would.
+   * - E2
+     - OpenROAD treats every domino cell as a register: in a placed chain of six domino cells and a dr_chk2 with PC from sg13g2_buf_4, ``all_registers`` lists the six cells, and clock_tree_synthesis reports 6 sinks on pc and inserts three sg13g2_buf_8 and a dummy load between the driver and the PC pins. ORFS runs CTS in every flow, so the plan's two dr_pcdrv on PC would not survive unchanged. With the combinational arcs of the parent commit, CTS built the same tree on PC and more trees on data nets.
+     - costs later
+     - Open, for the block: its script must either let CTS build the PC tree from dr_pcdrv or keep CTS off PC, and check which cell drives every PC pin in final.def. repair_timing's pin swaps in the same run exchanged rails of different pairs (dr_ao21 A1_T with A2_T, dr_chk2 B_T with B_F); the reviewer showed no wrong word from it, and the block's script should keep them off.
+     - The block's routed check and its script, not built yet (plan:block:cla4).
+   * - E3
+     - The leakage hand check accepted a library with dr_and2's leakage halved, because the off devices' sum is 0.77 to 0.80 of the stated value and the window was a factor of 2 either way. Its second run uses the same models and analysis as the builder, so it is a check of the builder's bookkeeping, not of the models.
+     - the test claimed more than it checked
+     - tests/test_leakage.py needs the off devices' sum between 0.6 and 1.0 of the stated value and the deck's supply within 10 percent of it, and checks that half and twice the stated value fail. doc/liberty.rst says what kind of check it is.
+     - tests/test_leakage.py, with cases just past each limit.
+   * - E4
+     - doc/liberty.rst gave the typical setups from -0.14 ns; the library goes down to -0.165 ns (dr_xor2 B_T and B_F, dr_ao21 A1_T and A1_F, at 0.6408 ns).
+     - documentation
+     - Corrected.
+     - None.
+
+The reviewer found sound: the spacer setup of every rail of the three domino cells at both corners at PC slews from 0.0186 to 2.5074 ns and rail slews between the table points, with PC at the fastest slew the worst (at 20 ps past the stated setup, dr_xor2 at typ_1p20V_25C failed six cases with the fastest PC and none with slower ones); the wrong output's worst peak, 0.113 V against 0.12 V, with dr_xor2's old node falling mostly by charge sharing once the new word arrives; OpenSTA on the slow library and a four-stage chain with a 0.15 ns low phase, which reported the precharge paths and all four widths, and a required width of 0.00 once the setup groups were removed; Yosys and OpenROAD reading both libraries with no warning; the Verilog writer, whose swapped rise and fall fail five tests in tests/test_verilog.py (signoff's liberty and logic checks pass such a swap); and signoff's logic, liberty and arcs checks and the spec rows. The reviewer did not check drc, lvs, lef, rebuilt or the planted faults, run an ORFS flow or routing, OpenROAD's SDF with routed parasitics, the upset study's use of a drooped node, the fast corner or PC's high time.

@@ -79,9 +79,9 @@ Energy is taken from the cell's own VDD source in each run, less the standing cu
 * Leakage is the supply power of a DC operating point in each legal word of a domino cell with PC low (each pair at the spacer, 0 or 1; 9 states for dr_and2), and in all 16 input states of dr_chk2. cell_leakage_power is their mean.
 * A static arc's rise_power is the energy while the output rises less C V squared, and its fall_power the energy while it falls, averaged over the side states.
 
-Leakage is stated for PC-low states only (review P1). With PC low the precharge PMOS holds every dynamic node, and the DC operating point is the state the cell really holds. With PC high a node that no input pulls down floats, and its DC operating point is a drifted level: the node settles near 0.8 V (as the retention bench also shows) and the output inverter then draws about 2 uA (2.4 uW at typ_1p20V_25C). Before this change those states made dr_and2's cell_leakage_power 353,528 pW at typ_1p20V_25C against 15,336 pW at slow_1p08V_125C. With PC-low states only it is 176.1 pW at typ and 1,201.5 pW at slow, and dr_xor2 and dr_ao21 are alike (169.7 and 1,163.6 pW, 174.1 and 1,189.8 pW), in the libraries built by ``make liberty`` from the working tree of this change and committed with it. If you stop the clock for long, stop it with PC low.
+Leakage is stated for PC-low states only (review P1). With PC low the precharge PMOS holds every dynamic node, and the DC operating point is the state the cell really holds. With PC high a node that no input pulls down floats, and its DC operating point is a drifted level: the node settles near 0.8 V (as the retention bench also shows) and the output inverter then draws about 2 uA (2.4 uW at typ_1p20V_25C). Before this change those states made dr_and2's cell_leakage_power 353,528 pW at typ_1p20V_25C against 15,336 pW at slow_1p08V_125C. With PC-low states only it is 176.1 pW at typ and 1,201.5 pW at slow, and dr_xor2 and dr_ao21 are alike (169.7 and 1,163.6 pW, 174.1 and 1,189.8 pW), in the libraries committed at afbce58, which the ``make all`` of .ci/run on a clean clone of that commit rebuilt unchanged (signoff's rebuilt check). If you stop the clock for long, stop it with PC low.
 
-tests/test_leakage.py checks that each cell's typ leakage is below its slow leakage, that a domino cell states only PC-low states and that cell_leakage_power is their mean. It also compares dr_and2's nine PC-low states at typ_1p20V_25C with a second simulation of another kind: a DC operating point of the schematic, in which the currents of the off devices that join a rail (the foot NMOS and the two output PMOS) are summed. The sum is 0.77 to 0.80 of the Liberty value; the rest is gate leakage of devices that are on, mostly the precharge PMOS and the output NMOS (a helper's run of the test on the library above).
+tests/test_leakage.py checks that each cell's typ leakage is below its slow leakage, that a domino cell states only PC-low states and that cell_leakage_power is their mean. It also compares dr_and2's nine PC-low states at typ_1p20V_25C with a second simulation of another kind: a DC operating point of the schematic, in which the currents of the off devices that join a rail (the foot NMOS and the two output PMOS) are summed. The sum is 0.77 to 0.80 of the Liberty value; the rest is gate leakage of devices that are on, mostly the precharge PMOS and the output NMOS (a helper's run of the test on the library above). The test needs the sum between 0.6 and 1.0 of the stated value and the same deck's supply within 10 percent of it, and it checks that half or twice the stated value would fail. The deck's supply agreed with the library within 3 percent (164.9 against 160.2 pW in the spacer state). Both runs use the same models and the same kind of analysis, so the test catches a wrong sum, sign or state in the builder rather than a wrong model.
 
 Precharge pulse width
 ---------------------
@@ -151,11 +151,13 @@ Each data rail of a domino cell has a setup_rising check from PC with a fall_con
 
 The search (esdualrail/characterise.py, spacer_setup) runs every rail in every full word in which it is high and the outputs change when its pair flips. The rail falls at the trial setup before PC rises, the other rail of its pair rises 3 ns after PC, and the cell works when the old word's output stays below 0.1 VDD from PC's rise on and the new word's output ends above 0.9 VDD, each output loaded with 10 fF. PC rises at the fastest slew, which in a scratch sweep of dr_and2 at typ_1p20V_25C needed the longer setup of the two table ends. The setup table has its own index, 0.0186, 0.6408 and 2.5074 ns of the rail's slew. All instances are bisected at once between 0.6 ns after PC's rise and 1.0 ns before it, in 7 steps of 12.5 ps after a first run at 1.0 ns that must work, and the stated value is the working end plus 10 ps, rounded up to 1 ps, the longest over the rail's words.
 
-Most setups are negative: the rail may still fall a little after PC rises, because the precharge PMOS must turn off and the foot turn on before the node moves. In the libraries committed with this change they run from -0.14 to +0.235 ns at typ_1p20V_25C (the largest, dr_xor2's A_T at the slowest slew) and from -0.39 to +0.035 ns at slow_1p08V_125C.
+Most setups are negative: the rail may still fall a little after PC rises, because the precharge PMOS must turn off and the foot turn on before the node moves. In the libraries committed at afbce58 they run from -0.165 to +0.235 ns at typ_1p20V_25C (the largest, dr_xor2's A_T at the slowest slew) and from -0.39 to +0.035 ns at slow_1p08V_125C.
 
 signoff does not simulate the setups ("not simulated, since no allowed input sequence shows them"). The project's spacer_setup benches (benches/spacer_setup.py, once for each domino cell, with their own deck and .meas lines) read every rail's setup at the middle slew, 0.6408 ns, and run all the cases with it and 50 ps later. The rows dr_and2_setup_works and dr_and2_setup_short_fails, and the same rows of dr_xor2 and dr_ao21, need every case to work at the stated setup and a case of every rail to fail 50 ps later. A fixed 50 ps replaces the 0.7 of the pulse-width benches, because a setup near 0 would move by almost nothing.
 
-The criterion is the outputs', not the node's. At the stated setup the old word's dynamic node falls to 0.62 to 0.73 V in these benches (the lowest, dr_xor2 at slow_1p08V_125C, 0.62 V, with its output at 0.08 V), so a cell whose rail returns this late has spent most of its noise margin for that evaluation. The upset study must take a late spacer into account or assume the full setup plus margin.
+The benches passed for all three cells at both corners in the ``signoff run`` of .ci/run on a clean clone of commit afbce58 (build/signoff/esdualrail/spec/BENCH/CORNER/command.log). The old word's output peaked at 0.036 to 0.103 V at the stated setups (the highest, dr_xor2 at typ_1p20V_25C, 17 mV under its 0.12 V limit) and at 0.67 to 0.89 V 50 ps later.
+
+The criterion is the outputs', not the node's. At the stated setup the old word's dynamic node falls to 0.62 to 0.73 V in these benches (the lowest, dr_xor2 at slow_1p08V_125C, 0.62 V), so a cell whose rail returns this late has spent most of its noise margin for that evaluation. The upset study must take a late spacer into account or assume the full setup plus margin.
 
 Timing a block in OpenSTA
 -------------------------
@@ -254,10 +256,10 @@ These figures come from the thesis bench in the ``signoff run`` of .ci/run on a 
 Verilog models
 --------------
 
-verilog/NAME.v holds the function, written by hand from the thesis's formulas (Evaluation of Error-Detectable Dual-Rail Domino Circuits, section 1.3). In a domino cell PC low forces both outputs to 0. tests/test_verilog.py runs dr_chk2's model under Icarus Verilog through all 16 input states, the illegal code on one pair beside the spacer on the other among them, and compares DONE and ERR with the two formulas. The specify block between the two marker comments is written by esdualrail.verilog from the typical library, one path for each related pin and output, with every delay taken at the table's second slew (0.174 ns) and second load (0.0234 pF). PC's path takes its rise from the rising_edge arc and its fall from the clear arc, and the setups are not written. Edit the function in verilog/NAME.v and run ``make verilog views`` to refresh the block.
+verilog/NAME.v holds the function, written by hand from the thesis's formulas (Evaluation of Error-Detectable Dual-Rail Domino Circuits, section 1.3). In a domino cell PC low forces both outputs to 0. tests/test_verilog.py runs dr_chk2's model under Icarus Verilog through all 16 input states, the illegal code on one pair beside the spacer on the other among them, and compares DONE and ERR with the two formulas. The specify block between the two marker comments is written by esdualrail.verilog from the typical library, one path for each related pin and output, with every delay taken at the table's second slew (0.174 ns) and second load (0.0234 pF). PC's path takes its rise from the rising_edge arc and its fall from the clear arc, and the setups are not written. Annotate gate-level runs with these specify delays, not with an SDF that OpenSTA writes: OpenSTA's write_sdf gives the clear arc its own IOPATH entry and the edge arc a second entry whose one value covers both edges, and Icarus then takes 0.072 ns for dr_and2's PC fall to X_F instead of the clear arc's 0.122 ns (review E1, on tests/cases/sta_two_cells.v at typ_1p20V_25C). Edit the function in verilog/NAME.v and run ``make verilog views`` to refresh the block.
 
 Run time
 --------
 
-The builder runs one ngspice process for each side state and slew, with one thread, each in its own folder under build/characterise/CORNER/CELL/, on as many workers as the machine has cores. It writes build/lib/characterisation.txt with the number of runs and the CPU time of ngspice for each cell and corner. A static cell takes one run for each rail and slew, through all its side states. In the ``make all`` of .ci/run on a clean clone of commit db66249, the four cells took 754 runs and 31.81 CPU-minutes at both corners: dr_and2 5.5, dr_xor2 7.0, dr_ao21 13.7 and dr_chk2 5.7. That machine was also running another ``make all`` and a routed block. In the run of .ci/run on a clean clone of commit 67eb79a, with the same cells and nothing else running, they took 21.32 CPU-minutes, so the figure grows by about half when the machine is shared. The plan allows 30 CPU-minutes for every cell at both corners, so the budget is reached, and it stands open in signoff/pending until the runs get cheaper, for example with several side states of a data arc in one run.
+The builder runs one ngspice process for each side state and slew, with one thread, each in its own folder under build/characterise/CORNER/CELL/, on as many workers as the machine has cores. It writes build/lib/characterisation.txt with the number of runs and the CPU time of ngspice for each cell and corner. A static cell takes one run for each rail and slew, through all its side states. The pulse-width search takes 11 runs and the spacer setup search 8 for each domino cell and corner. In the ``make all`` of .ci/run on a clean clone of commit afbce58, the four cells took 802 runs and 28.89 CPU-minutes at both corners: dr_and2 4.4, dr_xor2 7.7, dr_ao21 12.9 and dr_chk2 3.9. That machine was also building the same commit for a review. A ``make liberty`` of the same sources on a machine shared with three test runs took 35.88, and before the setup search an idle machine took 21.32 (.ci/run at 67eb79a), so the figure grows by a third to a half when the machine is shared. The plan allows 30 CPU-minutes for every cell at both corners, and the row plan:budget:characterisation in signoff/pending stays open until the runs are cheaper on a shared machine too.
 

@@ -19,8 +19,11 @@ LEAKAGE_UNIT = 1e-12
 # Liberty prints 6 significant digits, so a mean of printed values and the printed mean can differ by 1e-5
 ROUNDING = 1e-5
 
-# Agreement of the hand check with the library
-FACTOR = 2.0
+# Agreement of the hand check with the library. The off devices miss the gate leakage of the devices that are
+# on, about a fifth of the supply, so their sum must lie between 0.6 and 1.0 of the stated value; a library off
+# by a factor of 2 either way then fails. The same deck's supply must agree with the library within 10 percent.
+OFF_SHARE = (0.6, 1.0)
+SUPPLY_AGREEMENT = 0.1
 
 # PSP reports PMOS terminal currents with the NMOS sign, so they are negated to give the current into a terminal
 POLARITY = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
@@ -218,8 +221,19 @@ def kcl_at_vdd(devices, index, found):
                for device in devices for terminal in TERMINALS if device.nodes[terminal] == "VDD")
 
 
-def within(value, reference, factor):
-    return reference > 0 and reference / factor <= value <= reference * factor
+def problems(liberty, total, supply):
+    """What is wrong with a stated leakage against the off devices' sum and the supply of the same deck, in W."""
+    found = []
+    if liberty <= 0 or not OFF_SHARE[0] * liberty <= total <= OFF_SHARE[1] * liberty:
+        found.append(f"the off devices give {total / LEAKAGE_UNIT:.4g} pW, outside {OFF_SHARE[0]} to {OFF_SHARE[1]} "
+                     f"of the stated {liberty / LEAKAGE_UNIT:.4g} pW")
+    if not abs(supply - liberty) <= SUPPLY_AGREEMENT * liberty:
+        found.append(f"the supply gives {supply / LEAKAGE_UNIT:.4g} pW, more than {SUPPLY_AGREEMENT:.0%} from the "
+                     f"stated {liberty / LEAKAGE_UNIT:.4g} pW")
+    if total > supply * (1 + KCL):
+        found.append(f"the off devices give {total / LEAKAGE_UNIT:.4g} pW, more than the supply's "
+                     f"{supply / LEAKAGE_UNIT:.4g} pW")
+    return found
 
 
 def test_hand_check_of_dr_and2_leakage(tmp_path):
@@ -255,14 +269,13 @@ def test_hand_check_of_dr_and2_leakage(tmp_path):
         print(f"{when}: Liberty {value:.4g} pW, off devices {total * corner.vdd / LEAKAGE_UNIT:.4g} pW "
               f"({' '.join(counted)}), supply {supply * corner.vdd / LEAKAGE_UNIT:.4g} pW")
 
-        # check the PMOS sign on the currents into VDD, then both sums
+        # check the PMOS sign on the currents into VDD, then the stated value, and that half or twice it fails
         assert math.isclose(kcl_at_vdd(devices, index, found), supply, rel_tol=KCL), \
             f"{when}: the device currents at VDD do not add up to the supply current {supply:.4g} A"
-        assert within(total * corner.vdd, liberty, FACTOR), \
-            f"{when}: off devices give {total * corner.vdd / LEAKAGE_UNIT:.4g} pW, Liberty states {value:.4g} pW"
-        assert within(total, supply, FACTOR) and total <= supply * (1 + KCL), \
-            f"{when}: off devices give {total * corner.vdd / LEAKAGE_UNIT:.4g} pW, " \
-            f"the supply of the same deck {supply * corner.vdd / LEAKAGE_UNIT:.4g} pW"
+        watts = (total * corner.vdd, supply * corner.vdd)
+        assert not problems(liberty, *watts), f"{when}: " + "; ".join(problems(liberty, *watts))
+        assert problems(liberty / 2, *watts) and problems(liberty * 2, *watts), \
+            f"{when}: the check passes a library off by a factor of 2"
 
 
 # Helpers
@@ -356,6 +369,19 @@ def test_off_current_of_a_missing_value_fails():
         off_current([foot], 0, {"v0_foot": 0.1, "v0_pc": 0.0})
 
 
-def test_within_a_factor():
-    assert within(1.9, 1.0, 2) and within(0.6, 1.0, 2)
-    assert not within(2.1, 1.0, 2) and not within(0.4, 1.0, 2) and not within(1.0, 0.0, 2)
+@pytest.mark.parametrize("liberty, total, supply, passes", [
+    (160, 123, 165, True),
+    (160, 0.6 * 160 - 0.1, 165, False),
+    (160, 160, 165, True),
+    (160, 160.2, 161, False),
+    (160, 123, 176.1, False),
+    (160, 123, 143.9, False),
+    (80, 123, 165, False),
+    (320, 123, 165, False),
+    (160, 170, 165, False),
+    (0, 0, 0, False),
+], ids=["stated", "off share low", "off share at 1", "off share high", "supply high", "supply low", "half", "twice",
+        "over the supply", "nothing"])
+def test_problems_just_past_each_limit(liberty, total, supply, passes):
+    pw = LEAKAGE_UNIT
+    assert (not problems(liberty * pw, total * pw, supply * pw)) is passes
