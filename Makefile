@@ -6,9 +6,9 @@ CONFIG := signoff/esdualrail.toml
 
 KIT_CELLS := sg13g2_and2_1 sg13g2_xor2_1 sg13g2_a21o_1 sg13g2_inv_1
 
-.PHONY: all setup rules layout netlists extract hardening liberty verilog views test clean
+.PHONY: all setup rules layout netlists extract hardening liberty verilog block views test clean
 
-all: setup rules layout netlists extract hardening liberty verilog
+all: setup rules layout netlists extract hardening liberty verilog block
 
 setup: .venv/ready
 
@@ -43,6 +43,11 @@ liberty: extract
 verilog: liberty
 	$(PYTHON) -m esdualrail.verilog --out $(BUILD)/verilog
 
+# place and route the 4-bit slice from the built LEF, GDS and typical Liberty, and stream its GDS;
+# it names no other target, so that a fault's copy rebuilds only the block
+block: setup
+	$(PYTHON) -m esdualrail.block --out $(BUILD)/block
+
 # copy the built views over the committed ones; run by hand before a commit, never in CI
 views:
 	cp $(BUILD)/netlists/*.spice netlists/
@@ -50,6 +55,8 @@ views:
 	mkdir -p lib verilog
 	cp $(BUILD)/lib/esdualrail_*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
+	cp $(BUILD)/block/report.txt doc/block_report.txt
+	cp $(BUILD)/block/final.png doc/block.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -348,6 +348,8 @@ Each gate column carries the NMOS and the PMOS of one input in both halves, and 
 
 The gates use NMOS of 0.42 um and PMOS of 0.70 um and the inverters NMOS of 0.42 um and PMOS of 0.84 um, all single fingers. The cell is 9 sites wide. A static cell holds one two-pair gate in each half, whose gate columns each drive a device in all four strips (review case N2). Wider checks are trees of dr_chk2 outputs merged by kit gates.
 
+dr_pcdrv, the precharge driver, is drawn by the same drawer with one half only: its one gate column, A, drives an inverter of NMOS 0.42 um and PMOS 0.70 um onto X_B, and X_B drives the output inverter of NMOS 0.68 um and PMOS 1.18 um onto X, all below the VDD rail. The upper half holds only the taps. The output devices are as wide as single fingers of the lower half allow (an NMOS over 0.68 um ends past the limit under the NWell, and a PMOS over 1.18 um starts under the gate contacts), and the cell is 6 sites wide. No poly crosses the VDD rail, so its ntap strip has no gap.
+
 Evaluation time
 ---------------
 

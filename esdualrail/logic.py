@@ -91,7 +91,8 @@ class Arc:
 
 
 def data_rails(cell):
-    return [rail for pair in cell.PAIRS for rail in pair]
+    """The rails of every pair, then any single-rail input (the precharge driver's A)."""
+    return [rail for pair in cell.PAIRS for rail in pair] + list(getattr(cell, "INPUTS", ()))
 
 
 def words(cell):

@@ -3,7 +3,7 @@
 import importlib
 from dataclasses import dataclass, field
 
-CELLS = ("dr_and2", "dr_xor2", "dr_ao21", "dr_chk2", "dr_tap")
+CELLS = ("dr_and2", "dr_xor2", "dr_ao21", "dr_chk2", "dr_pcdrv", "dr_tap")
 
 
 @dataclass(frozen=True)

@@ -62,8 +62,8 @@ class Plan:
 
     # table against the cell file
     def check_table(self):
-        if len(self.halves) != 2:
-            self.fail(f"{len(self.halves)} halves given, and the template holds two")
+        if len(self.halves) not in (1, 2):
+            self.fail(f"{len(self.halves)} halves given, and the template holds one or two")
         directions = self.cell.DIRECTIONS
         count = len(self.columns) + 1
         for half in self.halves:
@@ -87,10 +87,11 @@ class Plan:
                 self.fail(f"input {pin} has no gate column")
 
         # keep the nets of each half to that half
-        lower, upper = ({net for kind in "np" for net in half.strip(kind)} - set(RAIL.values())
-                        for half in self.halves)
-        for net in sorted(lower & upper):
-            self.fail(f"net {net} appears in both halves")
+        if len(self.halves) == 2:
+            lower, upper = ({net for kind in "np" for net in half.strip(kind)} - set(RAIL.values())
+                            for half in self.halves)
+            for net in sorted(lower & upper):
+                self.fail(f"net {net} appears in both halves")
 
     def device_widths(self):
         """Width of each strip and inverter device, each device of the cell file taken once."""
@@ -302,8 +303,14 @@ class Plan:
 
     # drawing
     def draw(self):
+        """Draw the halves and return the x of every poly line that crosses the VDD rail."""
         d = self.d
         self.draw_half(0, self.halves[0])
+        if len(self.halves) == 1:
+            # join each gate column's NMOS and PMOS in the one half
+            for gate_x0, gate_x1 in self.gates:
+                d.rect("poly", gate_x0, self.nmos_tops[0], gate_x1, self.p_y0[0, "p"])
+            return []
         with Mirrored(d):
             self.draw_half(1, self.halves[1])
 
@@ -400,7 +407,7 @@ class Plan:
 
 
 def draw(d, s, cell, columns, halves):
-    """Draw the two halves, the first below the VDD rail and the second mirrored above it."""
+    """Draw the halves, the first below the VDD rail and a second, if given, mirrored above it."""
     plan = Plan(d, s, cell, columns, halves)
     crossings = plan.draw()
     frame.draw(d, s, crossings=crossings)

@@ -12,9 +12,12 @@ Cells are double-height row cells, 7.56 um tall on their own 0.48 um site (DualR
 | dr_xor2 | X = A ^ B, one footed DCVSL stage, PC is the precharge clock | 18 |
 | dr_ao21 | X = (A1 & A2) \| B1, the carry-lookahead generate term, one footed DCVSL stage | 16 |
 | dr_chk2 | DONE = (A_F \| A_T) & (B_F \| B_T), ERR = (A_F & A_T) \| (B_F & B_T), static CMOS | 9 |
+| dr_pcdrv | X = A, the precharge driver: a single-rail buffer for the PC pins of up to 16 domino cells | 6 |
 | dr_tap | guard-ringed substrate and well tap | 3 |
 
-Each cell has a schematic (netlists/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). dr_chk2 has no PC pin. It follows its inputs at all times, shows DONE = 0 on the spacer and raises ERR on the illegal code (1,1) of either pair, and its Liberty has combinational arcs from every input rail to DONE and ERR. The other cells of the plan, the datasheets, most benches and the demonstrator block are listed in signoff/pending until they are built.
+Each cell has a schematic (netlists/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). dr_chk2 has no PC pin. It follows its inputs at all times, shows DONE = 0 on the spacer and raises ERR on the illegal code (1,1) of either pair, and its Liberty has combinational arcs from every input rail to DONE and ERR. dr_pcdrv drives PC: its A is a single rail, and at 16 PC pins and 30 fF of wiring its output slew is 0.37 ns rising and 0.32 ns falling at typ_1p20V_25C and 0.56 and 0.52 ns at slow_1p08V_125C (committed libraries, 0.174 ns input slew), inside the domino cells' tables, which reach 2.5074 ns. The other cells of the plan, the datasheets and most benches are listed in signoff/pending until they are built.
+
+The demonstrator block, a routed 4-bit dual-rail carry-lookahead slice with its completion and error checker, is built by `make block` and described in doc/block.rst.
 
 ## Using the cells
 
@@ -44,10 +47,11 @@ make test   # the build, the pytest tests, then signoff run
 | liberty | build/lib/esdualrail_CORNER.lib and build/lib/characterisation.txt, from ngspice runs on the extracted netlists |
 | verilog | build/verilog/NAME.v, the model with its specify block from the typical library |
 | hardening | build/hardening.out, the project's rules DR.G1, DR.D1 and DR.T1 and the template rule T.R1 (the rail keep-out) checked by esdualrail/hardening.py under KLayout |
+| block | build/block/: cla4.v, flow.tcl, final.odb, final.def, final.v, final.gds and final.png of the routed slice, its timing runs and report.txt (esdualrail/block.py) |
 
 ## Tools
 
-The build needs Python 3.11 with venv, Magic 8.3, KLayout with its Python module, netgen, ngspice 45, Icarus Verilog, patch and the IHP SG13G2 kit under `$PDK_ROOT`. The tests also need OpenROAD and the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME`, which read the LEFs and route each cell's pins. `make` installs numpy, scipy and pytest into .venv from requirements.txt. `.ci/run` installs make, patch and python3-venv when they are missing and calls `make test`.
+The build needs Python 3.11 with venv, Magic 8.3, KLayout with its Python module, netgen, ngspice 45, Icarus Verilog, patch and the IHP SG13G2 kit under `$PDK_ROOT`. The tests also need OpenROAD, OpenSTA (`sta`) and the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME`, which read the LEFs, route each cell's pins, place and route the block and time the libraries. `make` installs numpy, scipy and pytest into .venv from requirements.txt. `.ci/run` installs make, patch and python3-venv when they are missing and calls `make test`.
 
 Sign-off is the machine's `signoff` command, which the project needs and does not carry. It is configured in signoff/esdualrail.toml. The specification's limits are the locked copy signoff/esdualrail.limits.toml, which is never edited. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and CI accepts it while the library is under construction. Test cases that fail are listed in tests/misses.txt.
 
