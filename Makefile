@@ -55,7 +55,6 @@ views:
 	mkdir -p lib verilog
 	cp $(BUILD)/lib/esdualrail_*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
-	cp $(BUILD)/block/report.txt doc/block_report.txt
 	cp $(BUILD)/block/final.png doc/block.png
 
 test: all

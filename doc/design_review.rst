@@ -152,7 +152,7 @@ A third reading of the plan, after the first cells were characterised, gave five
      - A router Via1 on the track next to a rail has its Metal2 landing 0.10 to 0.17 um from a strap's Metal2 landing on the rail, below the spacing, because a landing longer than 1 um takes the wide-metal spacing of 0.24 um. A pin whose only clear crossings lie on those tracks cannot be reached under a strap.
      - routed DRC fails for some placements
      - Pins offer their two clear crossings on Metal1 tracks 2 to 7 or 11 to 16, and the keep-out is the rail's half width plus 0.24 um (template rule T.R1, doc/template.rst).
-     - T.R1 in ``make hardening`` on every cell and the drawers' own checks (esdualrail/access.py, tests/test_access.py). A scratch block passed signoff's routed check (rows V1 to V6 below); the permanent block, whose routed check must cover cells at many site shifts under both strap nets, is not built yet, and the row plan:case:rail_via_clearance holds it open.
+     - T.R1 in ``make hardening`` on every cell and the drawers' own checks (esdualrail/access.py, tests/test_access.py). A scratch block passed signoff's routed check (rows V1 to V6 below); the block of doc/block.rst passes it with 21 row-cell instances under straps of both nets (.ci/run at 578d066).
    * - P5
      - Dropping the kit's decap cells from the block's fill would hide a cell whose side-edge Metal1 breaks M1.b beside them.
      - costs a respin
@@ -282,8 +282,8 @@ Every cell was redrawn so that a power grid's via stack may land anywhere on its
    * - V1
      - Pin access is proven on the template's tracks (Metal1 at y = 0.42 k, Metal2 at x = 0.24 + 0.48 k), while the platform's make_tracks.tcl puts Metal1 tracks at a 0.48 um pitch and Metal2 tracks at 0.42 um from the die's origin. The project's own router test routes one instance of each cell at one place, with no power grid. dr_chk2's A_F pin takes a Via1 only for centres in x = 0.675 to 0.765 um of the cell, which a 0.42 um track grid hits in about one placement of five, so the router must reach it off its tracks. It did in the reviewer's sweep (330 instances in 55 double rows under the unchanged grid, 660 nets, 0 violations, routed check passed), so the fault is that nothing of the project checks access under a strap at every placement.
      - costs later
-     - The block states which track grid it uses, and its routed check covers cells at many site shifts under both strap nets. The plan case rail_via_clearance stays on signoff/pending until the block is built.
-     - The block issue's routed check. Not built yet.
+     - The block states which track grid it uses, and its routed check covers cells at many site shifts under both strap nets.
+     - The routed check of the block (doc/block.rst), on the platform's make_tracks.tcl grid: 21 row-cell instances under TopMetal1 straps, 8 under VDD and 13 under VSS, at 2 to 6 offsets a cell kind (.ci/run at 578d066). That is many shifts, not every shift: dr_pcdrv sits under VSS straps only, and no cell kind is under a strap at all of its site positions.
    * - V2
      - The documents said that the grid's via stack lands a Metal2 plate as wide as the rail, so that the wide-metal space applies. The DEF that pdngen writes for the platform's grid has a 1 by 5 array (``via1_2_2200_440_1_5_410_410``) with a Metal2 plate of 1.84 by 0.29 um, which is no wide metal and needs 0.355 um from the rail's centre. The 0.46 um keep-out holds it with 0.105 um to spare.
      - documentation only
@@ -334,8 +334,8 @@ PC's arcs became a rising_edge and a clear arc, each data rail got a setup_risin
    * - E2
      - OpenROAD treats every domino cell as a register: in a placed chain of six domino cells and a dr_chk2 with PC from sg13g2_buf_4, ``all_registers`` lists the six cells, and clock_tree_synthesis reports 6 sinks on pc and inserts three sg13g2_buf_8 and a dummy load between the driver and the PC pins. ORFS runs CTS in every flow, so the plan's two dr_pcdrv on PC would not survive unchanged. With the combinational arcs of the parent commit, CTS built the same tree on PC and more trees on data nets.
      - costs later
-     - Open, for the block: its script must either let CTS build the PC tree from dr_pcdrv or keep CTS off PC, and check which cell drives every PC pin in final.def. repair_timing's pin swaps in the same run exchanged rails of different pairs (dr_ao21 A1_T with A2_T, dr_chk2 B_T with B_F); the reviewer showed no wrong word from it, and the block's script should keep them off.
-     - The block's routed check and its script, not built yet (plan:block:cla4).
+     - The block's script (esdualrail/block.py) runs no clock tree synthesis, resizer or repair_timing, and the block's test checks which cell drives every PC pin. repair_timing's pin swaps in the same run exchanged rails of different pairs (dr_ao21 A1_T with A2_T, dr_chk2 B_T with B_F); the reviewer showed no wrong word from it, and the block's script should keep them off.
+     - tests/test_block.py: every PC pin of the routed final.v hangs on a dr_pcdrv output, and no driver takes more than 16; in a case with a kit buffer between them the reader finds a PC net that no dr_pcdrv drives. A user's own flow that runs CTS is not covered; doc/block.rst says why the script runs none.
    * - E3
      - The leakage hand check accepted a library with dr_and2's leakage halved, because the off devices' sum is 0.77 to 0.80 of the stated value and the window was a factor of 2 either way. Its second run uses the same models and analysis as the builder, so it is a check of the builder's bookkeeping, not of the models.
      - the test claimed more than it checked
@@ -348,3 +348,50 @@ PC's arcs became a rising_edge and a clear arc, each data rail got a setup_risin
      - None.
 
 The reviewer found sound: the spacer setup of every rail of the three domino cells at both corners at PC slews from 0.0186 to 2.5074 ns and rail slews between the table points, with PC at the fastest slew the worst (at 20 ps past the stated setup, dr_xor2 at typ_1p20V_25C failed six cases with the fastest PC and none with slower ones); the wrong output's worst peak, 0.113 V against 0.12 V, with dr_xor2's old node falling mostly by charge sharing once the new word arrives; OpenSTA on the slow library and a four-stage chain with a 0.15 ns low phase, which reported the precharge paths and all four widths, and a required width of 0.00 once the setup groups were removed; Yosys and OpenROAD reading both libraries with no warning; the Verilog writer, whose swapped rise and fall fail five tests in tests/test_verilog.py (signoff's liberty and logic checks pass such a swap); and signoff's logic, liberty and arcs checks and the spec rows. The reviewer did not check drc, lvs, lef, rebuilt or the planted faults, run an ORFS flow or routing, OpenROAD's SDF with routed parasitics, the upset study's use of a drooped node, the fast corner or PC's high time.
+
+Precharge driver and routed slice
+---------------------------------
+
+dr_pcdrv was added, drawn by the static drawer in the lower half only, and the 4-bit slice of doc/block.rst was placed and routed with OpenROAD (no clock tree or resizer), checked by signoff's routed check, simulated over all 512 words in Icarus and timed in OpenSTA. One reviewer with no part in this work read the requirements, the plan and commit 578d066, ran ``make all`` in a clean clone of it (the rebuilt views byte for byte the committed ones), and worked the cases below with Icarus on patched copies of the netlist, ngspice on the extracted cells, OpenROAD and signoff's routed check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The Icarus run did not test the checker tree: with error_merge fed err0 twice (err1, the checker of S2 and S3, left out), and with four more checker faults made by editing final.v, the run passed with no wrong sum, missing DONE or false ERR. The one illegal word, on the carry-in, also made S0 illegal, so ERR rose through the first checker whatever the others did.
+     - the test claimed more than it checked, on the product's purpose
+     - The run forces each checked pair to the illegal code and to the spacer on a valid word, and the illegal carry-in once with S0 forced valid; ERR must rise and DONE fall. A planted fault, checker_merge_dropped, drops err1 from the merge.
+     - tests/test_block.py and the fault checker_merge_dropped. On the two mutants tried after the fix (err1 and done2 left out of their merges), the run reported illegal_missed 2 and spacer_missed 1.
+   * - B2
+     - The fault carry_rails_swapped was judged by the word "wrong_sums", which the failing test prints for any failure: a copy with done_merge reading err2 failed with wrong_sums 0 and missing_done 512 and would have passed for the fault.
+     - a planted fault could pass for the wrong reason
+     - The fault is judged by "wrong word", which the bench prints only for a wrong sum.
+     - the faults check of ``signoff run``
+   * - B3
+     - V1 did not hold: in the block of 578d066, dr_pcdrv sat under VSS straps only, s2_xor and s3_xor under no strap, and the strap offsets covered 1 to 5 of the 7 phases in which the platform's 0.42 um Metal2 tracks meet the 0.48 um sites. The commit had dropped the row plan:case:rail_via_clearance. The reviewer's sweep blocks (dr_pcdrv at 10 shifts and dr_chk2 at 13, under all three straps of both nets) routed with 0 violations and passed the routed check.
+     - costs later
+     - The script places the kinds in turn and the instances of a kind under VDD and VSS by turns, so every kind sits under both nets; doc/block.rst names the platform's track grid. The shifts that the block leaves out stay open in the row plan:case:every_site_shift.
+     - the routed check of the block; the row plan:case:every_site_shift
+   * - B4
+     - The Icarus run samples 10 ns after PC rises and precharges for 10 ns, against a typical evaluation of 1.51 ns and a width of 3.37 ns, and the kit's gates have zero delay in their models; the reviewer's runs passed at a 1.6 ns sample and failed at 1.3 ns (missing DONE) and 1.1 ns (wrong sums), so a path about 8 ns slower would have passed.
+     - the stated period was never simulated
+     - A second run of the 512 words precharges for the typical width and samples at the typical evaluation time of the block's report. doc/block.rst says that the kit's gates run with zero delay and that the run is no timing sign-off.
+     - tests/test_block.py
+   * - B5
+     - PC's Liberty capacitance is taken with the inputs at the spacer. With a word waiting at the inputs, the extracted dr_pcdrv driving 16 extracted dr_ao21 and 30 fF gave a rising PC slew of 425 ps at typ_1p20V_25C and 634 ps at slow_1p08V_125C, against 378 and 567 ps from Liberty; it adds 4 to 10 ps to PC to X_T.
+     - a stated figure is 12 percent low
+     - Open. README quotes both figures. PC's capacitance with a word waiting is not stated yet.
+     - Nothing yet; a comparison of that deck with Liberty at one point would.
+   * - B6
+     - Bookkeeping: the committed block report was older than the script, doc/block.rst promised figures it did not give, doc/liberty.rst repeated a sentence, plan:budget:characterisation still said "before dr_pcdrv is added", and the statement of work puts committed routed results out of scope.
+     - documentation
+     - The block report is no longer committed and doc/block.rst gives the figures of one named run; the sentence and the row are mended. The picture of the block stays, because the block's issue asks for it.
+     - none
+
+The reviewer found sound: the Sklansky netlist, read in full, and all 512 words in Icarus; rail swaps at the drivers of g21, p21, c1 and g3, which failed with 448, 160, 512 and 384 wrong sums; signoff's routed check (8 of 8, LVS 324 devices, no DRC violation) and drc, abutment, lvs, lef, original, logic, liberty and arcs with dr_pcdrv, and T.R1 and DR.T1 on it; every PC pin on pc0 or pc1, nine each, with no clock tree or resizer; the timing method (94 endpoints: 12 outputs, 46 internal spacer setups and 36 input setups, with the driver's 0.23 ns latency, the kit gates and the clear arcs present and nothing counted twice); min_pulse_width_low characterised at PC slews up to 2.5074 ns, beyond dr_pcdrv's 0.634 ns; and ``make block`` at 1.60 CPU-minutes on an idle machine with the Icarus run at 1.8 CPU-seconds. The reviewer did not simulate a domino cell at its stated width with PC from dr_pcdrv, model the PC wire as distributed RC, run the whole ``signoff run`` or LVS on a planted fault's block, or check density, antennas, the fast corner or E1, and the slow timing run uses the SPEF of the platform's one typical RC model.

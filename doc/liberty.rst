@@ -61,7 +61,7 @@ Every input and output pin has max_transition 2.5074 ns, the largest slew of the
 Static cells
 ------------
 
-dr_chk2 and dr_pcdrv have no clock and follow their inputs at all times. dr_pcdrv's A is a single rail (INPUTS in its cell file), with one arc to X and two leakage states. dr_chk2 has no clock and follows its inputs at all times. Each input rail has a positive-unate combinational arc to DONE and to ERR, with cell_rise, rise_transition, cell_fall and fall_transition tables. An arc is run in every side state, illegal codes included, in which the output follows the rail (DONE from A_T, for example, only with A_F low and pair B not at the spacer). One run for each rail and slew ramps the rail up and down once in each of its six side states in turn, 12 ns apart where an output switches. The table holds the slowest side state's delay and that same state's slew. An output that must hold its level and crosses half the supply stops the build.
+dr_chk2 and dr_pcdrv have no clock and follow their inputs at all times. dr_pcdrv's A is a single rail (INPUTS in its cell file), with one arc to X and two leakage states. Each input rail has a positive-unate combinational arc to DONE and to ERR, with cell_rise, rise_transition, cell_fall and fall_transition tables. An arc is run in every side state, illegal codes included, in which the output follows the rail (DONE from A_T, for example, only with A_F low and pair B not at the spacer). One run for each rail and slew ramps the rail up and down once in each of its six side states in turn, 12 ns apart where an output switches. The table holds the slowest side state's delay and that same state's slew. An output that must hold its level and crosses half the supply stops the build.
 
 These runs use trapezoidal integration, which takes about a fifth fewer steps than the domino runs' gear method. Its current rings after each ramp, so each window ends on a source corner 0.3 ns before the next edge, where ngspice takes a backward Euler step and the standing current is read clean. Against a run with tight tolerances, delays agreed within 0.2 percent, slews within 1.9 percent and energies within 3 percent (a scratch comparison by the helper that wrote the runs, on the schematic at typ_1p20V_25C).
 

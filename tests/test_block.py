@@ -30,19 +30,43 @@ module bench;
   wire [3:0] s_t, s_f;
   wire co_t, co_f, done, err;
   integer word, a, b, ci, sum, wrong_sums = 0, missing_done = 0, false_errors = 0, unprecharged = 0;
-  integer illegal_flagged = 0;
+  integer illegal_flagged = 0, illegal_missed = 0, spacer_missed = 0, pair, code;
+  reg forcing = 0;  // a forced pair cannot precharge, so the precharge is not judged then
   reg [3:0] low;
   reg carry;
 
   cla4 dut (.PC_IN(pc), .A_T(a_t), .A_F(a_f), .B_T(b_t), .B_F(b_f), .CI_T(ci_t), .CI_F(ci_f),
             .S_T(s_t), .S_F(s_f), .CO_T(co_t), .CO_F(co_f), .DONE(done), .ERR(err));
 
+  // hold a checked pair (S0 to S3, then CO) at the illegal code (code 0) or the spacer (code 1)
+  task force_pair(input integer which, input integer code);
+    forcing = 1;
+    case (which)
+      0: begin force dut.S_T[0] = !code; force dut.S_F[0] = !code; end
+      1: begin force dut.S_T[1] = !code; force dut.S_F[1] = !code; end
+      2: begin force dut.S_T[2] = !code; force dut.S_F[2] = !code; end
+      3: begin force dut.S_T[3] = !code; force dut.S_F[3] = !code; end
+      4: begin force dut.CO_T = !code; force dut.CO_F = !code; end
+    endcase
+  endtask
+
+  task release_pair(input integer which);
+    case (which)
+      0: begin release dut.S_T[0]; release dut.S_F[0]; end
+      1: begin release dut.S_T[1]; release dut.S_F[1]; end
+      2: begin release dut.S_T[2]; release dut.S_F[2]; end
+      3: begin release dut.S_T[3]; release dut.S_F[3]; end
+      4: begin release dut.CO_T; release dut.CO_F; end
+    endcase
+    forcing = 0;
+  endtask
+
   // one precharge and evaluation: spacer on every input while PC is low, then the word, then PC rises
   task cycle(input [3:0] at, input [3:0] af, input [3:0] bt, input [3:0] bf, input ct, input cf);
     begin
       pc = 0; a_t = 0; a_f = 0; b_t = 0; b_f = 0; ci_t = 0; ci_f = 0;
       #{precharge};
-      if ({{s_t, s_f, co_t, co_f, done}} !== 0 || err !== 0) unprecharged = unprecharged + 1;
+      if (!forcing && ({{s_t, s_f, co_t, co_f, done}} !== 0 || err !== 0)) unprecharged = unprecharged + 1;
       a_t = at; a_f = af; b_t = bt; b_f = bf; ci_t = ct; ci_f = cf;
       #{settle} pc = 1;
       #{sample};
@@ -68,18 +92,39 @@ module bench;
     cycle(4'd5, ~4'd5, 4'd3, ~4'd3, 1, 1);
     if (err === 1) illegal_flagged = 1;
 
+    // and so must it with S0 held valid, so that only the checker of the carries can see it
+    forcing = 1; force dut.S_T[0] = 1'b1; force dut.S_F[0] = 1'b0;
+    cycle(4'd5, ~4'd5, 4'd3, ~4'd3, 1, 1);
+    if (err !== 1) begin illegal_missed = illegal_missed + 1; $display("illegal carry-in missed with S0 valid"); end
+    release dut.S_T[0]; release dut.S_F[0]; forcing = 0;
+
+    // every checked pair, forced to the illegal code and to the spacer in turn on a valid word, must raise ERR
+    // and lower DONE; each force reaches one checker only
+    for (pair = 0; pair < 5; pair = pair + 1) begin
+      for (code = 0; code < 2; code = code + 1) begin
+        force_pair(pair, code);
+        cycle(4'd5, ~4'd5, 4'd3, ~4'd3, 0, 1);
+        if (code == 0 && err !== 1) begin illegal_missed = illegal_missed + 1; $display("illegal pair %0d missed", pair); end
+        if (code == 1 && done !== 0) begin spacer_missed = spacer_missed + 1; $display("spacer on pair %0d missed", pair); end
+        release_pair(pair);
+      end
+    end
+
     $display("words = %0d", {words});
     $display("wrong_sums = %0d", wrong_sums);
     $display("missing_done = %0d", missing_done);
     $display("false_errors = %0d", false_errors);
     $display("unprecharged = %0d", unprecharged);
     $display("illegal_flagged = %0d", illegal_flagged);
+    $display("illegal_missed = %0d", illegal_missed);
+    $display("spacer_missed = %0d", spacer_missed);
     $finish;
   end
 endmodule
 """
 
-FIGURES = ("words", "wrong_sums", "missing_done", "false_errors", "unprecharged", "illegal_flagged")
+FIGURES = ("words", "wrong_sums", "missing_done", "false_errors", "unprecharged", "illegal_flagged", "illegal_missed",
+           "spacer_missed")
 
 
 class IcarusError(Exception):
@@ -99,8 +144,9 @@ def read_figures(output):
     return found
 
 
-def simulate(netlist, folder):
-    """Compile the routed netlist with the project's and the kit's models and run the bench."""
+def simulate(netlist, folder, precharge=PRECHARGE, sample=SAMPLE):
+    """Compile the routed netlist with the project's and the kit's models and run the bench, with precharge and
+    sample in ns."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise IcarusError(f"{tool} is not on PATH")
@@ -111,7 +157,7 @@ def simulate(netlist, folder):
     if missing := [str(path) for path in kit_models if not path.is_file()]:
         raise IcarusError(f"missing {', '.join(missing)}")
     bench = folder / "bench.v"
-    bench.write_text(BENCH.format(precharge=PRECHARGE, settle=SETTLE, sample=SAMPLE, words=WORDS))
+    bench.write_text(BENCH.format(precharge=precharge, settle=SETTLE, sample=sample, words=WORDS))
     program = folder / "bench.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(program), str(bench), str(netlist),
                                *map(str, MODELS), *map(str, kit_models)], capture_output=True, text=True)
@@ -130,13 +176,30 @@ def test_routed_slice_adds_every_word(tmp_path):
     assert (found["wrong_sums"], found["missing_done"], found["false_errors"]) == (0, 0, 0), found
     assert found["unprecharged"] == 0, found
     assert found["illegal_flagged"] == 1, found
+    assert (found["illegal_missed"], found["spacer_missed"]) == (0, 0), found
+
+
+def report_figure(text, name):
+    values = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)
+    if len(values) != 1:
+        raise IcarusError(f"the block report holds {len(values)} values of {name}")
+    return float(values[0])
+
+
+def test_routed_slice_adds_every_word_at_its_timed_period(tmp_path):
+    # the models carry the project's specify delays at one table point; the kit's gates have none
+    text = (ROOT / "build" / "block" / "report.txt").read_text()
+    evaluation = report_figure(text, "sta_typ_1p20V_25C_evaluation_ns")
+    width = report_figure(text, "sta_typ_1p20V_25C_width_ns")
+    found = simulate(ROUTED, tmp_path, precharge=width, sample=evaluation)
+    assert (found["wrong_sums"], found["missing_done"], found["false_errors"]) == (0, 0, 0), found
 
 
 def test_figures_of_a_garbled_output_fail():
     good = "\n".join(f"{name} = 0" for name in FIGURES)
     assert read_figures(good)["words"] == 0
-    with pytest.raises(IcarusError, match="no illegal_flagged"):
-        read_figures(good.replace("illegal_flagged = 0", "illegal_flagged = x"))
+    with pytest.raises(IcarusError, match="no spacer_missed"):
+        read_figures(good.replace("spacer_missed = 0", "spacer_missed = x"))
     with pytest.raises(IcarusError, match="twice"):
         read_figures(good + "\nwords = 512")
     with pytest.raises(IcarusError, match="no words"):

@@ -15,7 +15,7 @@ Cells are double-height row cells, 7.56 um tall on their own 0.48 um site (DualR
 | dr_pcdrv | X = A, the precharge driver: a single-rail buffer for the PC pins of up to 16 domino cells | 6 |
 | dr_tap | guard-ringed substrate and well tap | 3 |
 
-Each cell has a schematic (netlists/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). dr_chk2 has no PC pin. It follows its inputs at all times, shows DONE = 0 on the spacer and raises ERR on the illegal code (1,1) of either pair, and its Liberty has combinational arcs from every input rail to DONE and ERR. dr_pcdrv drives PC: its A is a single rail, and at 16 PC pins and 30 fF of wiring its output slew is 0.37 ns rising and 0.32 ns falling at typ_1p20V_25C and 0.56 and 0.52 ns at slow_1p08V_125C (committed libraries, 0.174 ns input slew), inside the domino cells' tables, which reach 2.5074 ns. The other cells of the plan, the datasheets and most benches are listed in signoff/pending until they are built.
+Each cell has a schematic (netlists/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). dr_chk2 has no PC pin. It follows its inputs at all times, shows DONE = 0 on the spacer and raises ERR on the illegal code (1,1) of either pair, and its Liberty has combinational arcs from every input rail to DONE and ERR. dr_pcdrv drives PC: its A is a single rail, and at 16 PC pins and 30 fF of wiring its output slew is 0.37 ns rising and 0.32 ns falling at typ_1p20V_25C and 0.56 and 0.52 ns at slow_1p08V_125C (committed libraries, 0.174 ns input slew), inside the domino cells' tables, which reach 2.5074 ns. The Liberty capacitance of PC is taken with the inputs at the spacer; with a word waiting at the inputs the cells load PC more, and a review's ngspice run of the extracted dr_pcdrv driving 16 extracted dr_ao21 and 30 fF gave 0.425 ns at typ_1p20V_25C and 0.634 ns at slow_1p08V_125C (doc/design_review.rst, B5). The other cells of the plan, the datasheets and most benches are listed in signoff/pending until they are built.
 
 The demonstrator block, a routed 4-bit dual-rail carry-lookahead slice with its completion and error checker, is built by `make block` and described in doc/block.rst.
 
