@@ -47,7 +47,7 @@ signoff's routed check reads final.odb and final.gds ([routed] in signoff/esdual
 Figures
 -------
 
-These figures come from ``make block`` in the ``make all`` of .ci/run on a clean clone of commit 578d066 (build/block/report.txt). The flow is deterministic: a ``make block`` of the same sources before that run gave the same placement, wire length, router iterations and timing.
+These figures come from ``make block`` in the ``make all`` of .ci/run on a clean clone of commit 37784d1 (build/block/report.txt). The flow is deterministic: a ``make block`` of the same sources before that run gave the same placement, wire length, router iterations and timing, and differed only in CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -57,19 +57,19 @@ These figures come from ``make block`` in the ``make all`` of .ci/run on a clean
    * - Die, core
      - 133.44 by 98.28 um, 96 by 60.48 um (5,806 um2)
    * - Cells
-     - 8 dr_xor2, 5 dr_and2, 5 dr_ao21, 3 dr_chk2, 2 dr_pcdrv, 22 dr_tap, one sg13g2_and3_1 and one sg13g2_or3_1; 397 kit fill cells
+     - 8 dr_xor2, 5 dr_and2, 5 dr_ao21, 3 dr_chk2, 2 dr_pcdrv, 22 dr_tap, one sg13g2_and3_1 and one sg13g2_or3_1, and kit fill cells
    * - Design area and utilisation
      - 1,437 um2, 25 percent of the core (OpenROAD's report_design_area)
    * - Row cells under a TopMetal1 strap
-     - 20 of the 23 logic cells and drivers placed under a strap by the script, 21 instances under one in the end: 8 under a VDD strap and 13 under a VSS strap. Every cell kind sits under a strap of each net except dr_pcdrv, whose two instances sit under VSS straps; the straps cross dr_xor2 at 6 different offsets, dr_and2 and dr_ao21 at 5, dr_chk2 at 3 and dr_pcdrv at 2, of 18, 12, 16, 9 and 6 possible site positions
+     - 22 of the 23 logic cells and drivers (s3_xor found no free place): 8 under a VDD strap and 14 under a VSS strap. Every cell kind sits under a strap of each net. The straps cross dr_xor2 at 7 different offsets, dr_and2 and dr_ao21 at 5, dr_chk2 at 3 and dr_pcdrv at 2, of 18, 12, 16, 9 and 6 site positions
    * - Signal wire length
-     - 5,454 um (Metal2 to Metal5)
+     - 5,631 um (Metal2 to Metal5)
    * - Router
      - 3 optimisation iterations, 0 violations
    * - signoff's routed check
      - 8 of 8 items: every row cell as now drawn, LVS 324 devices match, the kit's KLayout DRC no violation (the ``signoff run`` of the same CI run)
    * - CPU time of ``make block``
-     - 1.42 CPU-minutes: OpenROAD 74.8 s, streaming 4.8 s, the picture 4.9 s, both timing runs 0.6 s. The Icarus run of tests/test_block.py takes under a second. The plan allows 6 CPU-minutes for both.
+     - 2.45 CPU-minutes: OpenROAD 138.6 s, streaming 4.1 s, the picture 3.8 s, both timing runs 0.4 s. The two Icarus runs of tests/test_block.py take about a second. The plan allows 6 CPU-minutes for both. For the earlier placement of commit 578d066, OpenROAD took 74.8 s in its CI run and 1.60 CPU-minutes for the whole ``make block`` in the review's run, so the figure moves by tens of seconds from run to run.
 
 .. image:: block.png
    :alt: The routed slice: the double rows with the logic cells, taps and fill, the three TopMetal1 straps and the pins on the lower edge.
@@ -90,15 +90,15 @@ The timing runs follow the recipe of doc/liberty.rst on final.v with final.spef,
      - Slowest precharge path
      - PC period
    * - typ_1p20V_25C
-     - 1.513 ns, p0_xor to DONE
-     - 3.372 ns
-     - 0.285 ns, to p21_and/A_F
-     - 4.885 ns
+     - 1.481 ns, p0_xor to DONE
+     - 3.370 ns
+     - 0.287 ns, to s2_xor/A_T
+     - 4.851 ns
    * - slow_1p08V_125C
-     - 2.445 ns, p0_xor to DONE
+     - 2.396 ns, p0_xor to DONE
      - 5.619 ns
-     - 0.451 ns, to s2_xor/A_F
-     - 8.065 ns
+     - 0.467 ns, to s2_xor/A_T
+     - 8.014 ns
 
 These come from the timing runs of the same ``make block`` (build/block/sta_CORNER.log). The slowest evaluation runs from p0_xor's launch through the carry tree and the sums to the checker and DONE. The low phase is set by the PC width, dr_ao21's min_pulse_width_low with the clock's skew, and not by the precharge paths, whose spacer setups are mostly negative. The width covers the fall of an output loaded with 0.3 pF, and the block's outputs carry far less, so the period is pessimistic for this block; a width characterised at a smaller load would shorten it.
 
@@ -109,5 +109,5 @@ tests/test_block.py simulates final.v with the project's and the kit's Verilog m
 
 The project's models carry specify delays taken at one table point (doc/liberty.rst); the kit's sg13g2_and3_1 and sg13g2_or3_1 have none, so the run checks function first. A second run of the 512 words precharges for the typical PC width and samples at the typical evaluation time of the block's report (build/block/report.txt), and must pass too (review B4). It is no timing sign-off: the delays of the models are not the routed loads'.
 
-In the CI run above it passed all 512 words and flagged the illegal carry-in. Two planted faults patch a copy of the block script, and the Icarus run must fail on each. carry_rails_swapped patches a copy of the block script so that the dr_ao21 of c2 drives the two rails of c2 the wrong way round. The netlist and the layout change together, so LVS cannot tell; the fault is judged by the Icarus run alone, which must fail with wrong sums. In the ``signoff run`` of the same CI run the fault's copy failed it and printed wrong_sums. LVS was not run on the fault's copy. checker_merge_dropped merges ERR from err0, err0 and err2, so that the checker of S2 and S3 reaches no output; every sum stays right, and only the forced illegal codes on S2 and S3 show it (review B1).
+In the CI run above both runs passed all 512 words and every forced code. Two planted faults patch a copy of the block script, and the Icarus run must fail on each. carry_rails_swapped patches a copy of the block script so that the dr_ao21 of c2 drives the two rails of c2 the wrong way round. The netlist and the layout change together, so LVS cannot tell; the fault is judged by the Icarus run alone, which must fail with wrong sums. In the ``signoff run`` of the same CI run the fault's copy failed it and printed wrong_sums. LVS was not run on the fault's copy. checker_merge_dropped merges ERR from err0, err0 and err2, so that the checker of S2 and S3 reaches no output; every sum stays right, and only the forced illegal codes on S2 and S3 show it (review B1).
 

@@ -152,7 +152,7 @@ A third reading of the plan, after the first cells were characterised, gave five
      - A router Via1 on the track next to a rail has its Metal2 landing 0.10 to 0.17 um from a strap's Metal2 landing on the rail, below the spacing, because a landing longer than 1 um takes the wide-metal spacing of 0.24 um. A pin whose only clear crossings lie on those tracks cannot be reached under a strap.
      - routed DRC fails for some placements
      - Pins offer their two clear crossings on Metal1 tracks 2 to 7 or 11 to 16, and the keep-out is the rail's half width plus 0.24 um (template rule T.R1, doc/template.rst).
-     - T.R1 in ``make hardening`` on every cell and the drawers' own checks (esdualrail/access.py, tests/test_access.py). A scratch block passed signoff's routed check (rows V1 to V6 below); the block of doc/block.rst passes it with 21 row-cell instances under straps of both nets (.ci/run at 578d066).
+     - T.R1 in ``make hardening`` on every cell and the drawers' own checks (esdualrail/access.py, tests/test_access.py). A scratch block passed signoff's routed check (rows V1 to V6 below); the block of doc/block.rst passes it with 22 row-cell instances under straps of both nets (.ci/run at 37784d1).
    * - P5
      - Dropping the kit's decap cells from the block's fill would hide a cell whose side-edge Metal1 breaks M1.b beside them.
      - costs a respin
@@ -283,7 +283,7 @@ Every cell was redrawn so that a power grid's via stack may land anywhere on its
      - Pin access is proven on the template's tracks (Metal1 at y = 0.42 k, Metal2 at x = 0.24 + 0.48 k), while the platform's make_tracks.tcl puts Metal1 tracks at a 0.48 um pitch and Metal2 tracks at 0.42 um from the die's origin. The project's own router test routes one instance of each cell at one place, with no power grid. dr_chk2's A_F pin takes a Via1 only for centres in x = 0.675 to 0.765 um of the cell, which a 0.42 um track grid hits in about one placement of five, so the router must reach it off its tracks. It did in the reviewer's sweep (330 instances in 55 double rows under the unchanged grid, 660 nets, 0 violations, routed check passed), so the fault is that nothing of the project checks access under a strap at every placement.
      - costs later
      - The block states which track grid it uses, and its routed check covers cells at many site shifts under both strap nets.
-     - The routed check of the block (doc/block.rst), on the platform's make_tracks.tcl grid: 21 row-cell instances under TopMetal1 straps, 8 under VDD and 13 under VSS, at 2 to 6 offsets a cell kind (.ci/run at 578d066). That is many shifts, not every shift: dr_pcdrv sits under VSS straps only, and no cell kind is under a strap at all of its site positions.
+     - The routed check of the block (doc/block.rst), on the platform's make_tracks.tcl grid: 22 row-cell instances under TopMetal1 straps, 8 under VDD and 14 under VSS, every kind under both nets, at 2 to 7 offsets a kind (.ci/run at 37784d1). That is many shifts, not every shift; the row plan:case:every_site_shift holds the rest open (review B3).
    * - V2
      - The documents said that the grid's via stack lands a Metal2 plate as wide as the rail, so that the wide-metal space applies. The DEF that pdngen writes for the platform's grid has a 1 by 5 array (``via1_2_2200_440_1_5_410_410``) with a Metal2 plate of 1.84 by 0.29 um, which is no wide metal and needs 0.355 um from the rail's centre. The 0.46 um keep-out holds it with 0.105 um to spare.
      - documentation only
