@@ -12,7 +12,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 from esdualrail import cells
@@ -21,7 +20,8 @@ from esdualrail.template import SITE_WIDTH
 BITS = 4
 TOP = "cla4"
 KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
-ROW_CELLS = [name for name in cells.CELLS]
+ROW_CELLS = list(cells.CELLS)
+LOGIC_CELLS = [name for name in ROW_CELLS if name != "dr_tap"]
 FILL = ("sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4", "sg13g2_fill_8")
 
 # Floorplan in um: 96 um of core width puts three TopMetal1 straps (VDD, VSS, VDD) of the platform's grid over
@@ -47,8 +47,7 @@ class Netlist:
 
     def __init__(self):
         self.instances, self.wires = [], []
-        self.drivers = []  # the PC net of each dr_pcdrv
-        self.loads = []  # domino instances, dealt to the drivers in turn
+        self.loads = []  # the pins of every domino instance, whose PC is dealt to the drivers
 
     def wire(self, *names):
         self.wires += [name for name in names if name not in self.wires]
@@ -102,8 +101,9 @@ def netlist():
         n.domino("dr_xor2", f"p{i}_xor", {"A": a[i], "B": b[i]}, p[i])
         n.domino("dr_and2", f"g{i}_and", {"A": a[i], "B": b[i]}, g[i])
 
-    # Sklansky tree over positions -1 to 3, the carry-in as G of position -1: c[i] is G of i-1 down to -1
-    c = [carry_in] + [n.pair(f"c{i}") for i in range(1, BITS + 1)]
+    # Sklansky tree over positions -1 to 3, the carry-in as G of position -1: c[i] is G of i-1 down to -1,
+    # and the last is the carry-out
+    c = [carry_in] + [n.pair(f"c{i}") for i in range(1, BITS)] + [("CO_T", "CO_F")]
     g21, p21 = n.pair("g21"), n.pair("p21")
     n.domino("dr_ao21", "c1_ao", {"A1": p[0], "A2": c[0], "B1": g[0]}, c[1])
     n.domino("dr_ao21", "g21_ao", {"A1": p[2], "A2": g[1], "B1": g[2]}, g21)
@@ -116,12 +116,6 @@ def netlist():
     s = [(bit("S_T", i), bit("S_F", i)) for i in range(BITS)]
     for i in range(BITS):
         n.domino("dr_xor2", f"s{i}_xor", {"A": p[i], "B": c[i]}, s[i])
-
-    # the carry-out leaves as CO
-    n.instances = [(cell, name, {pin: ({"c4_t": "CO_T", "c4_f": "CO_F"}.get(net, net)) for pin, net in pins.items()})
-                   for cell, name, pins in n.instances]
-    n.loads = [pins for _, _, pins in n.instances if "PC" in pins]
-    n.wires = [name for name in n.wires if name not in ("c4_t", "c4_f")]
 
     # checkers over S0 to S3, the carry-out and the carry-in, merged by kit gates
     checked = [(s[0], s[1]), (s[2], s[3]), (("CO_T", "CO_F"), carry_in)]
@@ -182,17 +176,22 @@ def flow_script(root, out, platform):
         "set block [ord::get_db_block]",
         "set core [$block getCoreArea]",
         "set site [expr {round(" + f"{SITE_WIDTH}" + " * 1000)}]",
-        "set straps {}",
-        "foreach net_name {VDD VSS} {",
-        "  foreach swire [[$block findNet $net_name] getSWires] {",
-        "    foreach box [$swire getWires] {",
-        '      if {[$box isVia] || [[$box getTechLayer] getName] ne "TopMetal1"} { continue }',
-        "      if {[$box getDX] >= [$box getDY] || [$box xMin] < [$core xMin] || [$box xMax] > [$core xMax]} { continue }",
-        "      lappend straps [list $net_name [$box xMin] [$box xMax]]",
+        "# the upright TopMetal1 straps over the core, as {net x0 x1}",
+        "proc straps {block core} {",
+        "  set found {}",
+        "  foreach net_name {VDD VSS} {",
+        "    foreach swire [[$block findNet $net_name] getSWires] {",
+        "      foreach box [$swire getWires] {",
+        '        if {[$box isVia] || [[$box getTechLayer] getName] ne "TopMetal1"} { continue }',
+        "        if {[$box getDX] >= [$box getDY] || [$box xMin] < [$core xMin] || [$box xMax] > [$core xMax]} { continue }",
+        "        lappend found [list $net_name [$box xMin] [$box xMax]]",
+        "      }",
         "    }",
         "  }",
+        "  return [lsort -unique -integer -index 1 $found]",
         "}",
-        "set straps [lsort -unique -integer -index 1 $straps]",
+        "set straps [straps $block $core]",
+        f"set logic_cells {{{' '.join(LOGIC_CELLS)}}}",
         'if {[llength $straps] < 2} { error "esdualrail: [llength $straps] TopMetal1 straps over the core" }',
         "set rows {}",
         "foreach row [$block getRows] {",
@@ -212,7 +211,7 @@ def flow_script(root, out, platform):
         "}",
         "set names {}",
         "foreach inst [$block getInsts] {",
-        f"  if {{[lsearch {{{' '.join(name for name in ROW_CELLS if name != 'dr_tap')}}} [[$inst getMaster] getName]] >= 0}} {{",
+        "  if {[lsearch $logic_cells [[$inst getMaster] getName]] >= 0} {",
         "    lappend names [$inst getName]",
         "  }",
         "}",
@@ -274,27 +273,20 @@ def flow_script(root, out, platform):
         f"write_def {{{out / 'final.def'}}}",
         f"write_verilog {{{out / 'final.v'}}}",
         "report_design_area",
-        "set block [ord::get_db_block]",
         "set counts [dict create]",
         "foreach inst [$block getInsts] { dict incr counts [[$inst getMaster] getName] }",
         'foreach cell [lsort [dict keys $counts]] { puts "esdualrail: cells $cell [dict get $counts $cell]" }',
-        "set core [$block getCoreArea]",
         'puts "esdualrail: core [expr {[$core dx] / 1000.0}] by [expr {[$core dy] / 1000.0}] um"',
         "",
         "# the row cells under each TopMetal1 strap of the grid, with the strap's offset in the cell",
-        "foreach net_name {VDD VSS} {",
-        "  foreach swire [[$block findNet $net_name] getSWires] {",
-        "    foreach box [$swire getWires] {",
-        '      if {[$box isVia] || [[$box getTechLayer] getName] ne "TopMetal1"} { continue }',
-        "      if {[$box getDX] >= [$box getDY] || [$box xMin] < [$core xMin] || [$box xMax] > [$core xMax]} { continue }",
-        "      foreach inst [$block getInsts] {",
-        "        set cell [[$inst getMaster] getName]",
-        f"        if {{[lsearch {{{' '.join(name for name in ROW_CELLS if name != 'dr_tap')}}} $cell] < 0}} {{ continue }}",
-        "        set ibox [$inst getBBox]",
-        "        if {[$ibox xMax] <= [$box xMin] || [$ibox xMin] >= [$box xMax]} { continue }",
-        '        puts "esdualrail: under $net_name [$inst getName] $cell [$inst getOrient] [expr {([$box xMin] - [$ibox xMin]) / 1000.0}]"',
-        "      }",
-        "    }",
+        "foreach strap $straps {",
+        "  lassign $strap net_name sx0 sx1",
+        "  foreach inst [$block getInsts] {",
+        "    set cell [[$inst getMaster] getName]",
+        "    if {[lsearch $logic_cells $cell] < 0} { continue }",
+        "    set ibox [$inst getBBox]",
+        "    if {[$ibox xMax] <= $sx0 || [$ibox xMin] >= $sx1} { continue }",
+        '    puts "esdualrail: under $net_name [$inst getName] $cell [$inst getOrient] [expr {($sx0 - [$ibox xMin]) / 1000.0}]"',
         "  }",
         "}",
         "",
@@ -345,7 +337,8 @@ def sta_script(root, out, platform, corner):
 
 
 def sta_figures(text, corner):
-    """(evaluation ns, precharge ns, width ns, slowest evaluation path) from one timing run's output.
+    """((ns, start, end) of the slowest evaluation, (ns, start, end) of the slowest precharge path, width ns)
+    from one timing run's output.
 
     A path that ends at an output port is an evaluation, captured at PC's fall; one that ends at a cell pin
     is a precharge path, checked by a spacer setup at PC's next rise."""
@@ -452,10 +445,9 @@ def main(argv=None):
         gds += [root / "build" / "gds" / f"{name}.gds" for name in ROW_CELLS]
         needed = lefs + gds + [root / "build" / "lib" / f"esdualrail_{corner}.lib" for corner in KIT_LIBERTY]
         needed += [platform / "lib" / name for name in KIT_LIBERTY.values()]
-        needed += [platform / "rcx_patterns.rules", platform / "pdn.tcl",
-                               platform / "make_tracks.tcl", platform / "sg13g2.lyt", platform / "sg13g2.map",
-                               platform / "sg13g2.lyp",
-                               Path(flow_home) / "util" / "def2stream.py"]
+        needed += [platform / name for name in ("rcx_patterns.rules", "pdn.tcl", "make_tracks.tcl", "sg13g2.lyt",
+                                                "sg13g2.map", "sg13g2.lyp")]
+        needed += [Path(flow_home) / "util" / "def2stream.py"]
         if missing := [str(path) for path in needed if not path.is_file()]:
             raise BlockError(f"missing {', '.join(missing)}")
         out.mkdir(parents=True, exist_ok=True)

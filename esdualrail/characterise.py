@@ -537,6 +537,17 @@ def pulse_width(cell, corner, netlist, folder, record):
 
 # Spacer setup
 
+def partner(cell, rail):
+    """The other rail of the pair that holds rail."""
+    true, false = next(pair for pair in cell.PAIRS if rail in pair)
+    return false if rail == true else true
+
+
+def flipped(cell, rail, word):
+    """The word with the pair of a high rail turned over."""
+    return {**word, rail: 0, partner(cell, rail): 1}
+
+
 def setup_cases(cell):
     """(rail, word) for each data rail and each full word in which the rail is high and the outputs change
     when its pair flips: if the rail returns to the spacer late, the word's tree still conducts through it."""
@@ -544,11 +555,9 @@ def setup_cases(cell):
     found = []
     for pair in cell.PAIRS:
         for rail in pair:
-            other = pair[1] if rail == pair[0] else pair[0]
-            for word in full:
-                flipped = {**word, rail: 0, other: 1}
-                if word[rail] and any(logic.output_level(cell, pin, word) != logic.output_level(cell, pin, flipped)
-                                      for pin in cell.FUNCTION):
+            for word in [word for word in full if word[rail]]:
+                after = flipped(cell, rail, word)
+                if any(logic.output_level(cell, pin, word) != logic.output_level(cell, pin, after) for pin in cell.FUNCTION):
                     found.append((rail, word))
     if not found:
         raise CharacterisationError(f"{cell.NAME}: no rail has a word that its late return would spoil")
@@ -577,8 +586,7 @@ def setup_deck(cell, corner, netlist, offsets):
     lines = [f"{cell.NAME} spacer setup at {corner.name}", *corners.model_lines(corner), f".include {netlist}"]
     saves = []
     for index, ((rail, word, slew), offset) in enumerate(zip(cases, offsets)):
-        pair = next(pair for pair in cell.PAIRS if rail in pair)
-        other = pair[1] if rail == pair[0] else pair[0]
+        other = partner(cell, rail)
         lines += [f"* instance {index}: {rail} of {word_name(word.items())} at slew {slew * 1e12:.4g} ps, "
                   f"{offset * 1e12:.1f} ps before PC", f"Vvdd_{index} vdd_{index} 0 {vdd:g}",
                   f"V{node(cell.CLOCK, index)} {node(cell.CLOCK, index)} 0 "
@@ -610,12 +618,11 @@ def setup_works(cell, vdd, data):
         raise CharacterisationError(f"{cell.NAME}: {data.shape[1]} setup columns, expected {1 + len(outputs) * len(cases)}")
     found = []
     for index, (rail, word, _) in enumerate(cases):
-        pair = next(pair for pair in cell.PAIRS if rail in pair)
-        flipped = {**word, rail: 0, (pair[1] if rail == pair[0] else pair[0]): 1}
+        after = flipped(cell, rail, word)
         levels = dict(zip(outputs, data[:, 1 + index * len(outputs):1 + (index + 1) * len(outputs)].T))
         works = True
         for pin in outputs:
-            if logic.output_level(cell, pin, flipped):
+            if logic.output_level(cell, pin, after):
                 works &= waves.level_at(time, levels[pin], end) >= RESTORED * vdd
             else:
                 works &= waves.stays_low(time, levels[pin], vdd, rise, end, waves.SETTLED)

@@ -1,14 +1,14 @@
 # Block demonstrator: the routed slice in Icarus Verilog over all 512 words
 
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from esdualrail import block, corners
+from esdualrail import block, corners, libfile
 
 ROOT = Path(__file__).resolve().parents[1]
 ROUTED = ROOT / "build" / "block" / "final.v"
@@ -328,9 +328,6 @@ def test_sta_figures_of_a_garbled_run_fail(evaluation, precharge, widths, proble
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
 def test_precharge_driver_slew_stays_inside_the_tables(corner):
     # dr_pcdrv drives 16 PC pins and 30 fF of wiring; its slew there must lie inside the domino cells' PC tables
-    import numpy as np
-    from esdualrail import libfile
-
     lib = libfile.read(ROOT / "build" / "lib" / f"esdualrail_{corner}.lib")
     pc = lib.one("cell", "dr_and2").one("pin", "PC")
     load = 16 * max(lib.one("cell", name).one("pin", "PC").numbers("capacitance")

@@ -870,10 +870,9 @@ def setup_data(peaks=None, rights=None):
     for index, (rail, word, _) in enumerate(cases):
         peak = (peaks or {}).get(index, 0.02 * VDD)
         right = (rights or {}).get(index, VDD)
-        flipped = {**word, rail: 0, ("A_F" if rail == "A_T" else "A_T" if rail == "A_F" else
-                                     "B_F" if rail == "B_T" else "B_T"): 1}
+        after = characterise.flipped(dr_and2, rail, word)
         for pin in dr_and2.FUNCTION:
-            if logic.output_level(dr_and2, pin, flipped):
+            if logic.output_level(dr_and2, pin, after):
                 columns.append(held(time, (0, 0.0), (end - 1 * NS, 0.0), (end - 0.5 * NS, right)))
             else:
                 columns.append(held(time, (0, 0.0), (rise + 0.2 * NS, 0.0), (rise + 0.3 * NS, peak), (rise + 0.35 * NS, peak),

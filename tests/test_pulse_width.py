@@ -2,7 +2,6 @@
 
 import importlib.util
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from esdualrail import corners
+from conftest import printed_figures as figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -29,15 +29,6 @@ def instance(**changes):
               "right2": VDD, "wrong2": 0.0, "peak1": 0.01, "peak2": 0.01}
     values.update(changes)
     return values
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"([a-z][a-z0-9_]*) = (\S+)", line)
-        assert match, f"stdout holds a line that is no figure: {line!r}"
-        found[match[1]] = float(match[2])
-    return found
 
 
 def environment(folder, **changes):

@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from esdualrail import cells, corners, logic
+from conftest import printed_figures as figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -35,15 +36,6 @@ def measured(**changes):
         values.update({f"peak_{index}": 0.01, f"right_{index}": VDD, f"node_{index}": VDD})
     values.update(changes)
     return values
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"([a-z][a-z0-9_]*) = (\S+)", line)
-        assert match, f"stdout holds a line that is no figure: {line!r}"
-        found[match[1]] = float(match[2])
-    return found
 
 
 # Liberty

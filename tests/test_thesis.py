@@ -3,7 +3,6 @@
 import importlib.util
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +12,7 @@ import numpy as np
 import pytest
 
 from esdualrail import corners, libfile
+from conftest import printed_figures as figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -31,15 +31,6 @@ bench = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(bench)
 
 AND2 = bench.PAIRS[0]
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"([a-z][a-z0-9_]*) = (\S+)", line)
-        assert match, f"stdout holds a line that is no figure: {line!r}"
-        found[match[1]] = float(match[2])
-    return found
 
 
 def environment(folder, netlist=None, header=None, **changes):
