@@ -6,7 +6,7 @@ CONFIG := signoff/esdualrail.toml
 
 KIT_CELLS := sg13g2_and2_1 sg13g2_xor2_1 sg13g2_a21o_1 sg13g2_inv_1
 
-.PHONY: all setup rules layout netlists extract hardening liberty verilog block views test clean
+.PHONY: all setup rules layout netlists extract hardening liberty verilog block views upsets-doc test clean
 
 all: setup rules layout netlists extract hardening liberty verilog block
 
@@ -57,10 +57,15 @@ views:
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/block/final.png doc/block.png
 
+# write doc/upsets.rst from the upset study of the last signoff run, naming that run in RUN; by hand, never in CI
+upsets-doc:
+	$(PYTHON) benches/seu.py --doc doc/upsets.rst --run "$(RUN)" --cases $(BUILD)/signoff/esdualrail/spec/seu/*/cases.json
+
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) | tee $(BUILD)/signoff.out
 	@tail -n 1 $(BUILD)/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@echo "== upset misses"; cat $(BUILD)/signoff/esdualrail/spec/seu/*/misses.txt
 	@echo "== signoff/pending"; cat signoff/pending
 	@echo "== tests/misses.txt"; cat tests/misses.txt
 

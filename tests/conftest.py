@@ -15,3 +15,35 @@ def printed_figures(text):
         assert match, f"stdout holds a line that is no figure: {line!r}"
         found[match[1]] = float(match[2])
     return found
+
+
+# Listed misses
+
+MISSES = Path(__file__).resolve().parent / "misses.txt"
+
+
+def listed_misses(path=MISSES):
+    """{test id: what was seen} of every line of the misses list that is no comment."""
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        test, _, seen = line.partition(" ")
+        if "::" not in test or not seen.strip():
+            raise ValueError(f"{path}:{number}: a line must give a test id and what was seen")
+        found[test] = seen.strip()
+    return found
+
+
+def pytest_collection_modifyitems(config, items):
+    """A listed miss runs and must fail; the list is printed, and a listed test that is gone fails the run."""
+    import pytest
+
+    misses = listed_misses()
+    for item in items:
+        if item.nodeid in misses:
+            item.add_marker(pytest.mark.xfail(strict=True, reason=f"listed miss: {misses[item.nodeid]}"))
+    collected = {item.nodeid for item in items}
+    if gone := [test for test in misses if test not in collected and test.split("::")[0] in
+                {item.nodeid.split("::")[0] for item in items}]:
+        raise pytest.UsageError(f"tests/misses.txt lists tests that do not exist: {', '.join(gone)}")

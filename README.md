@@ -27,6 +27,10 @@ PC is the clock pin in Liberty. It launches the outputs on edge arcs (a rising_e
 
 Capture a word by sampling both rails of every pair, DONE and ERR at the end of a fixed evaluation time that covers the slowest data and checker path. Never capture on DONE's rise, because a strike on the last pair can show the other valid code before the true rail and ERR arrive.
 
+## Upsets
+
+The upset study (benches/seu.py, the bench seu of `signoff run`) strikes every node of dr_and2, dr_xor2, dr_ao21 and dr_chk2 but the supplies and input pins with a double-exponential current, at both corners, on the extracted netlists. Each logic cell drives a following copy of itself and a dr_chk2, and each strike is read at the struck cell, the follower and ERR. Strikes come during evaluation once the word is valid (hold), in the last 1.0 ns of precharge, and after PC rises before late inputs arrive (spacer). The gated rows are the hold-window rows: no strike may turn a valid word into the other one. doc/upsets.rst, which `make upsets-doc` writes from the last signoff run, gives the method, the least critical charge of every node and the misses, and `make test` prints every miss.
+
 ## Building
 
 On a fresh machine, from the repository root:
@@ -48,6 +52,7 @@ make test   # the build, the pytest tests, then signoff run
 | verilog | build/verilog/NAME.v, the model with its specify block from the typical library |
 | hardening | build/hardening.out, the project's rules DR.G1, DR.D1 and DR.T1 and the template rule T.R1 (the rail keep-out) checked by esdualrail/hardening.py under KLayout |
 | block | build/block/: cla4.v, flow.tcl, final.odb, final.def, final.v, final.gds and final.png of the routed slice, its timing runs and report.txt (esdualrail/block.py) |
+| upsets-doc | doc/upsets.rst from the upset study's cases.json of each corner in the last `signoff run`, naming the run given as RUN; run by hand, never in CI |
 
 ## Tools
 
