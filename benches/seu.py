@@ -18,6 +18,7 @@ from decks import BenchError, setting  # noqa: E402
 
 CELL = "dr_and2"
 EXTRACTED = ROOT / "build" / "extracted"
+GDS = ROOT / "build" / "gds"
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 
 # The block merges DONE into an AND3 and ERR into an OR3
@@ -41,6 +42,15 @@ def capacitance(path, cell, pin):
     return value * 1e-12
 
 
+def current(netlist, gds):
+    """An extracted netlist must exist and be newer than the GDS it was extracted from."""
+    for path in (netlist, gds):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    if netlist.stat().st_mtime < gds.stat().st_mtime:
+        raise BenchError(f"{netlist} is older than {gds}; run make extract")
+
+
 def same_cell(supplied, built, cell):
     """The netlist that signoff supplies must be the one that build/extracted holds for the other cells."""
     try:
@@ -54,13 +64,12 @@ def same_cell(supplied, built, cell):
         raise BenchError(f"{built} differs from the {cell} that signoff supplies; run make extract")
 
 
-def make_setup(corner, vdd, header, netlist, extracted=EXTRACTED, lib_dir=ROOT / "lib"):
+def make_setup(corner, vdd, header, netlist, extracted=EXTRACTED, lib_dir=ROOT / "lib", gds_dir=GDS):
     """Netlists and loads of the study at one corner."""
     netlists = {cell: netlist if cell == CELL else Path(extracted) / f"{cell}.spice" for cell in upsets.STUDIED}
     same_cell(netlist, Path(extracted) / f"{CELL}.spice", CELL)
-    for path in netlists.values():
-        if not Path(path).is_file():
-            raise BenchError(f"{path}: no such file")
+    for cell in upsets.STUDIED:
+        current(Path(extracted) / f"{cell}.spice", Path(gds_dir) / f"{cell}.gds")
 
     # Follower inputs from the library, and the kit gates after the checker
     lib = Path(lib_dir) / f"esdualrail_{corner}.lib"
@@ -207,10 +216,12 @@ def design():
         "pins, on the netlists that ``signoff extract`` writes, at both corners. It is the bench seu of "
         "signoff/esdualrail.toml (benches/seu.py, with the method in esdualrail/upsets.py).", "",
         f"A strike is a current source with I(t) = Q / (tf - tr) (exp(-t / tf) - exp(-t / tr)), tr = {u.RISE * 1e12:g} ps "
-        f"and tf = {u.FALL * 1e12:g} ps. It pulls a node away from the level that an unstruck run gives it at the "
-        "strike time, and only where the extracted devices give the node a diffusion for that sense: an n+ drain or "
-        "source for a high node struck toward VSS, a p+ one for a low node struck toward VDD. A node without one is "
-        "not struck in that window.", "",
+        f"and tf = {u.FALL * 1e12:g} ps. Its sense comes from the diffusions that the extracted devices give the "
+        "node, an n+ drain or source pulling toward VSS and a p+ one toward VDD. A node is pulled away from the "
+        "level that an unstruck run gives it at the strike time where it has the diffusion for that. Otherwise it "
+        "is pulled the way of the one diffusion it has, past the supply that it sits at: a floating foot or inner "
+        "tree node pulled below VSS turns on the devices whose source it is, with their gates at 0 V. Every node "
+        "is struck once in each word and window.", "",
         "Load and cycle", "--------------", "",
         "The struck logic cell drives a following copy of itself on its outputs, with its other pairs tied so that it "
         "repeats the struck pair, three more inputs of that pin's Liberty capacitance on each rail, and a dr_chk2 "
@@ -223,10 +234,17 @@ def design():
                [["hold", f"{u.HOLD:+.1f}", f"{u.EARLY:+.1f}"], ["precharge", windows, f"{u.LATE:+.1f}"],
                 ["spacer", spacer, f"{u.LATE:+.1f}"]]),
         f"The inputs of the precharge and spacer windows arrive late, {u.CAPTURE - u.LATE:g} ns before the capture "
-        f"at {u.CAPTURE:+.1f} ns, so that a node struck just before or after PC rises has no precharge left to "
-        "restore it. dr_chk2 is struck in the hold window only, because its false alarms and lost completions are "
-        "defined on a valid word. One ngspice transient holds every strike of one cell and word at one charge, a "
-        "cycle each, since every precharge restores the nodes.", "",
+        f"at {u.CAPTURE:+.1f} ns, which leaves the struck cell and its follower their delay at slow_1p08V_125C "
+        "with some margin, so that a node struck just before or after PC rises has no precharge left to restore "
+        "it. The study fails if an unstruck cycle of either kind does not read the right word. dr_chk2 is struck in "
+        "the hold window only, because its false alarms and lost completions are defined on a valid word.", "",
+        "One ngspice transient holds every strike of one cell and word at one charge, a cycle each, after one "
+        "unstruck cycle like the first, so that each struck cycle follows a whole cycle of the same word. "
+        "Precharge restores the dynamic nodes and outputs between strikes, but an inner node of a tree is isolated "
+        "while PC is low, and a strike can leave it at another level for the next cycle.", "",
+        f"Every reading is taken at the capture, {u.CAPTURE - u.HOLD:g} ns after the hold strike. The figures hold "
+        "for that capture time. A partial rail that the checker reads as 0 keeps pulling the follower, so an "
+        "evaluation held longer turns smaller charges into illegal codes.", "",
         "Outcomes", "--------", "",
         "A strike on a logic cell is read on the struck pair, the follower's pair and ERR:", "",
         *table(["Outcome", "Reading"],
@@ -247,14 +265,14 @@ def design():
         f"are searched by geometric bisection between {u.LEAST:g} and {u.FIRST:g} fC in {u.STEPS} steps, about 6 "
         "percent, for the least charge that is not masked: in the hold window at every corner, and at the "
         f"precharge time {u.SEARCHED[1].time:+.1f} ns and the spacer time {u.SEARCHED[2].time:+.1f} ns at the "
-        "typical corner only. The other strike times are classified at the first charge only. Bisection assumes that the outcome changes once: where it changes "
-        "more often, the search reports one change between a charge it saw masked and one it saw upset, not "
+        "typical corner only. The other strike times are classified at the first charge only. Bisection assumes "
+        "that the outcome changes once: where it changes more often, the search reports one change between a charge it saw masked and one it saw upset, not "
         "necessarily the least, and an outcome at a charge it never struck is not seen. The critical charge is "
         "given as that range, and the figure least_qcrit_fc is its lower end, the greatest charge seen masked.", "",
         f"The transients run with the ngspice options {u.OPTIONS} and a largest step of {u.STEP * 1e12:g} ps.", "",
         "Not studied: the PC net (the output of dr_pcdrv), the input rails (each is the output node of the stage "
-        "before it), strikes on two nodes at once, the checker in the precharge and spacer windows, and charge "
-        "collected by a diffusion in the sense that pushes its node further toward the level it holds.", ""]
+        "before it), strikes on two nodes at once, the checker in the precharge and spacer windows, and the second "
+        "sense of a node that has both diffusions, which pushes it further toward the level it holds.", ""]
 
 
 def document(runs, run):
@@ -290,7 +308,7 @@ def document(runs, run):
             case = found.get(key)
             row.append(f"{charge_range(case)} ({'down' if case['down'] else 'up'}, {case['window']} "
                        f"{case['time_ns']:+.1f} ns, word {case['word']})" if case else
-                       "no diffusion to strike it from its level in a searched window")
+                       "not struck in a searched window")
         rows.append(row)
     lines += table(["Cell", "Node", *names], rows)
 

@@ -47,7 +47,7 @@ The architecture was then fixed for every finding in the table.
      - The critical-charge hand check took the node capacitance from the extracted netlist, which holds wiring only, so it fell far below the simulated charge.
      - fails a correct study
      - C is measured in ngspice as the charge of a small voltage step on a floating dynamic node in the hold window.
-     - The upset study's pytest comparison at one node. Not built yet.
+     - tests/test_upsets_sim.py at typ_1p20V_25C on dr_and2's dyn_f, struck toward VSS in the hold window with A_T and B_T high. A 0.05 fC step in the study's own deck gives C = 4.79 fF, and a DC sweep of the output inverter puts X_F at VDD/2 at a dyn_f of 0.646 V, 0.596 V below the precharged 1.242 V. C times that swing is 2.86 fC, 11.4 percent under the geometric middle of the study's bracket of 3.13 to 3.32 fC. The limit is 15 percent. The hand value reads low because the node's capacitance grows toward the trip level as X_F starts to move. In a first version of the deck, whose first cycle started from the DC operating point, dyn_f was precharged to 1.217 V and the hand value came out 15.2 percent low. The deck now lets the word evaluate once before the first cycle.
    * - R8
      - A single legal expression over A and B served every domino cell, so signoff refused dr_ao21 (pins A1, A2 and B1) and its logic and arcs checks could not run.
      - blocks dr_ao21's checks
@@ -250,7 +250,7 @@ dr_ao21 was added with a fixed slot table in its layout source, and dr_chk2 with
      - dr_chk2 raises ERR only at a higher rail voltage than a domino stage needs to read that rail as 1. With A_F at VDD, ERR crosses VDD/2 when A_T reaches 0.555 V (slow_1p08V_125C) or 0.613 V (typ_1p20V_25C), while a dr_and2 whose A_T is held at 0.50 V raises X_T within 3 ns at slow. A 2.7 fC strike on DYN_T of a dr_and2 that holds X = 0 leaves X_T at 0.505 V at slow. ERR of the checker on that pair stays at 8 uV, and a following dr_and2 ends with both outputs high. An upset study that reads only the struck cell's rails and its checker counts this as masked.
      - costs later
      - The upset study classifies each strike by the load stages that it already drives too, and counts a load that holds the illegal code with ERR low as an unflagged illegal. The datasheet states ERR's trip level. If such cases are found, the AOI22 of ERR is skewed toward its NMOS.
-     - Not built yet. signoff/pending holds it as a plan case of the upset study.
+     - The upset study (esdualrail/upsets.py) reads every strike on the struck pair, a following copy of the cell and ERR, and counts a follower that holds (1, 1) at the capture with ERR low as an unflagged illegal. tests/test_upsets.py holds such a reading. The study finds these cases (doc/upsets.rst), so the stretch row unflagged_illegal is missed. The datasheet and the skewed AOI22 are not done yet.
    * - N2
      - The static drawer holds one gate per half whose columns drive a device in all four strips. A three-pair checker has no order of its six columns that gives one NMOS and one PMOS strip in a half, and a chainable checker with an input in one half only is refused.
      - costs later
@@ -395,3 +395,50 @@ dr_pcdrv was added, drawn by the static drawer in the lower half only, and the 4
      - none
 
 The reviewer found sound: the Sklansky netlist, read in full, and all 512 words in Icarus; rail swaps at the drivers of g21, p21, c1 and g3, which failed with 448, 160, 512 and 384 wrong sums; signoff's routed check (8 of 8, LVS 324 devices, no DRC violation) and drc, abutment, lvs, lef, original, logic, liberty and arcs with dr_pcdrv, and T.R1 and DR.T1 on it; every PC pin on pc0 or pc1, nine each, with no clock tree or resizer; the timing method (94 endpoints: 12 outputs, 46 internal spacer setups and 36 input setups, with the driver's 0.23 ns latency, the kit gates and the clear arcs present and nothing counted twice); min_pulse_width_low characterised at PC slews up to 2.5074 ns, beyond dr_pcdrv's 0.634 ns; and ``make block`` at 1.60 CPU-minutes on an idle machine with the Icarus run at 1.8 CPU-seconds. The reviewer did not simulate a domino cell at its stated width with PC from dr_pcdrv, model the PC wire as distributed RC, run the whole ``signoff run`` or LVS on a planted fault's block, or check density, antennas, the fast corner or E1, and the slow timing run uses the SPEF of the platform's one typical RC model.
+
+The upset study
+~~~~~~~~~~~~~~~
+
+The upset study of doc/upsets.rst was added as the bench seu (benches/seu.py and esdualrail/upsets.py). One reviewer with no part in this work read the requirements, the plan's section on upsets, review rows R7, R10, P3 and N1 and the uncommitted study, read a full run of it at both corners, and worked the cases below with single-case runs of the study's own code at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Struck only away from its level, a node with one diffusion that sits at the supply of that diffusion was never struck: the foot of every logic cell in no word or window, mid_t of dr_and2 and each mid node of dr_xor2 in one word only. Such a node pulled past its supply turns on the tree devices whose source it is. At slow_1p08V_125C, the foot of dr_xor2 struck toward VSS at the precharge time -0.3 ns with 200 fC left an unflagged illegal code, and the foot of dr_ao21 at -0.1 ns and its mid_f at four strike times gave the other valid word.
+     - blocks a requirement
+     - Every node is struck once in each word and window: away from its level where it has the diffusion for that, and otherwise in the sense of the one diffusion it has. The cases rise from 487 to 852 a corner.
+     - tests/test_upsets.py (the polarity rule); the full study of ``signoff run``, whose misses now hold the foot and inner-node cases.
+   * - U2
+     - The reading at a fixed capture, 2.0 ns after the hold strike, hides a partial rail that the follower takes up later. At slow_1p08V_125C, 2.62 fC on dyn_t of dr_and2 with the word 0 is masked at the study's capture but leaves an unflagged illegal code with PC high for 6 ns, and 2.40 fC does so with PC high for 40 ns.
+     - breaks a figure
+     - The study keeps its capture time, which is longer than the block's own evaluation at both corners. doc/upsets.rst says that its figures hold for that capture time only and that a longer evaluation turns smaller charges into illegal codes.
+     - tests/test_upsets_sim.py, test_masked_charge_stays_masked_in_a_longer_evaluation, which fails and is listed in tests/misses.txt.
+   * - U3
+     - The warm-up before the first cycle was a 1.0 ns evaluation, shorter than a study cycle, so an inner node isolated during precharge started the first cycle at another level (mid_t of dr_and2 at 0.316 V against 0.348 V). At typ_1p20V_25C, 3.527 fC on dyn_t of dr_and2 with A_T and B_F high read illegal flagged alone and illegal unflagged as the second case of a transient.
+     - breaks a figure
+     - The transient begins with a whole unstruck cycle like the first struck one. doc/upsets.rst says that a strike can still leave an inner node at another level for the next cycle.
+     - The full study of ``signoff run``; tests/test_upsets_sim.py runs single cases in the first cycle.
+   * - U4
+     - The full run took 18.0 CPU-minutes at both corners against the plan's 16, and nothing recorded the excess.
+     - costs later
+     - The row plan:budget:upsets in signoff/pending gives the cost of the last clean-clone run.
+     - signoff/pending
+   * - U5
+     - Only dr_and2 was compared with the netlist that signoff supplies. A copy of build/extracted/dr_xor2.spice with one device widened passed unseen.
+     - costs later
+     - The bench also requires every extracted netlist that it reads to be newer than its GDS in build/gds.
+     - tests/test_upsets.py, test_stale_netlist_fails.
+   * - U6
+     - The inputs of the precharge and spacer windows arrived at +1.2 ns, not at the latest time that the evaluation allows. With them at +2.2 ns the unstruck cycle still read right at both corners, and the least charge that gave a wrong word at spacer +0.2 ns on dyn_t of dr_and2 fell from 3.53 to 2.95 fC at slow_1p08V_125C.
+     - documentation only
+     - The inputs now arrive at +2.0 ns, 0.8 ns before the capture, and doc/upsets.rst says so.
+     - The unstruck cycles of every study run, which must read the right word.
+
+The reviewer found sound: the strike source's sense and shape; the time marks at each strike's start and 0.1 ns later; the load (the follower repeating the first pair, three more Liberty inputs on each rail, dr_chk2 with its other pair at a valid 1, the kit gate's input on DONE and ERR); the wrong-word reading, with no false wrong found and the single-rail case giving one; the search (200 fC and 7 steps, brackets in order) and the figures' definitions against the limits file; that no miss line can be read as a figure; that a failed simulation, a run that stops before the last capture, a missing netlist or a missing Liberty fails the bench; and the cost counting, with ngspice's CPU time agreeing with the reaped children's. The reviewer did not read tests/test_upsets.py, run either pytest file or ``make test``, check the strike's charge at the study's step beyond the project's tests, or check the checker in the precharge and spacer windows or the fast corner.

@@ -28,15 +28,14 @@ EVALUATION = 2.9
 PERIOD = PRECHARGE + EVALUATION
 SLEW = 0.1
 EARLY = 0.0
-LATE = 1.2
+LATE = 2.0
 CAPTURE = 2.8
 HOLD = 0.8
 PRECHARGE_TIMES = (-1.0, -0.3, -0.1, 0.0)
 SPACER_TIMES = (0.2, 0.6)
 
-# Before the first cycle the word evaluates once, so that the first cycle starts from the state of the others
-WARMUP_RISE = 0.5
-WARMUP = 1.5
+# An unstruck cycle comes first, so that each struck cycle follows a whole cycle of the word
+WARMUP = PERIOD
 
 # Time points forced after each strike's start, in ns, so that ngspice integrates its current
 MARKS = (0.0, 0.1)
@@ -194,10 +193,15 @@ def expected(cell, word):
 
 
 def polarity(level, kinds, vdd):
-    """True to strike down, False up, None where the node has no diffusion to pull it from its level."""
-    if level > vdd / 2:
-        return True if "n" in kinds else None
-    return False if "p" in kinds else None
+    """True to strike down, False up: away from the node's level where it has the diffusion for that, and otherwise
+    in the sense of the one diffusion it has, because a floating node pushed past a supply turns on the devices
+    that it is the source of."""
+    away = level > vdd / 2
+    if ("n" if away else "p") in kinds:
+        return away
+    if not kinds:
+        raise UpsetError("a node without a diffusion is not struck")
+    return "n" in kinds
 
 
 # Search
@@ -313,26 +317,22 @@ def pwl(points):
     return "PWL(0 0 " + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def net_of(cell, port, role):
-    """The deck's net on a port of the struck cell (role 'struck') or of the follower ('follower')."""
+def net_of(cell, port):
+    """The deck's net on a port of the struck cell."""
     model = cells.load(cell)
-    if port == "VDD":
-        return "vdd"
-    if port == "VSS":
-        return "0"
+    if port in ("VDD", "VSS"):
+        return {"VDD": "vdd", "VSS": "0"}[port]
     if port == model.CLOCK:
         return "pc"
-    if role == "struck":
-        if model.DIRECTIONS[port] == "output":
-            return "x_" + port.split("_")[-1].lower() if cell != CHECKER else port.lower()
-        return "in_" + port.lower()
-    raise UpsetError(f"{cell}: no net for {port} of the {role}")
+    if model.DIRECTIONS[port] == "output":
+        return port.lower() if cell == CHECKER else "x_" + port.split("_")[-1].lower()
+    return "in_" + port.lower()
 
 
 def node_name(cell, node):
     """The deck's name of a node of the struck cell."""
     if node in cells.load(cell).PORTS:
-        return net_of(cell, node, "struck")
+        return net_of(cell, node)
     return f"x0.{node.lower()}"
 
 
@@ -356,14 +356,9 @@ def deck(setup, cell, word, strikes, extra=()):
         lines.append(f'.include "{setup.netlists[name]}"')
     lines.append(f"Vsupply vdd 0 {setup.vdd:g}")
 
-    # PC and the inputs, a warm-up and then one cycle for each strike
+    # PC and the inputs, an unstruck cycle like the first and then one cycle for each strike
     clock, inputs = [], {rail: [] for rail, level in word if level}
-    ramp(clock, WARMUP_RISE, 1, setup.vdd)
-    ramp(clock, WARMUP, 0, setup.vdd)
-    for points in inputs.values():
-        ramp(points, WARMUP_RISE, 1, setup.vdd)
-        ramp(points, WARMUP, 0, setup.vdd)
-    for cycle, strike in enumerate(strikes):
+    for cycle, strike in enumerate([strikes[0], *strikes], -1):
         rise = rise_of(cycle)
         ramp(clock, rise, 1, setup.vdd)
         ramp(clock, rise + EVALUATION, 0, setup.vdd)
@@ -373,11 +368,11 @@ def deck(setup, cell, word, strikes, extra=()):
     if model.CLOCK:
         lines.append(f"Vpc pc 0 {pwl(clock)}")
     for rail, level in word:
-        net = net_of(cell, rail, "struck")
+        net = net_of(cell, rail)
         lines.append(f"V{net} {net} 0 {pwl(inputs[rail])}" if level else f"V{net} {net} 0 0")
 
     # Struck cell and its load
-    lines.append("X0 " + " ".join(net_of(cell, port, "struck") for port in model.PORTS) + f" {cell}")
+    lines.append("X0 " + " ".join(net_of(cell, port) for port in model.PORTS) + f" {cell}")
     if cell == CHECKER:
         lines += [f"Cdone done 0 {setup.checker_load:.6g}", f"Cerr err 0 {setup.checker_load:.6g}"]
     else:
@@ -504,7 +499,7 @@ def study(setup, cell, word, folder, only=None):
             reading = found[0] if window.arrival == EARLY else found[1]
             level = level_at(reading, node_name(cell, node), reading.rise + window.time * 1e-9)
             down = polarity(level, kinds, setup.vdd)
-            if down is not None and (only is None or (node, window) in only):
+            if only is None or (node, window) in only:
                 result.cases.append(Case(cell, word, node, window, down, window in setup.searched))
 
     # First strikes, then the search one step a run

@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import os
 import re
 import shutil
 from dataclasses import replace
@@ -131,6 +132,15 @@ def test_wrong_word_time(strike, time, outcome):
 def test_struck_pair_is_wrong_at_capture_only(time, outcome):
     """A lone sample of the other valid word on the struck pair counts only at the capture."""
     assert classify(1.2, [lone(time, x_t=0.0, x_f=1.2)]) == outcome
+
+
+def test_partial_rail_taken_up_by_the_follower_is_unflagged():
+    """Review N1 at slow_1p08V_125C: the word is 0, a strike leaves X_T at 0.505 V, under VDD/2, so the checker keeps
+    ERR low, while the follower reads it as 1 and ends with both outputs high."""
+    vdd = 1.08
+    changes = [(HOLD_STRIKE + 100, END, {"x_t": 0.505}), (HOLD_STRIKE + 300, END, {"y_t": vdd})]
+    assert classify(vdd, changes, right=0) == UNFLAGGED
+    assert classify(vdd, changes[:1], right=0) == MASKED
 
 
 # Logic cell: the codes at capture
@@ -591,11 +601,17 @@ def test_expected(word, levels):
 @pytest.mark.parametrize("vdd", [1.2, 1.08])
 @pytest.mark.parametrize("offset, kinds, down", [
     (+STEP, {"n", "p"}, True), (-STEP, {"n", "p"}, False),
-    (+STEP, {"n"}, True), (-STEP, {"n"}, None),
-    (+STEP, {"p"}, None), (-STEP, {"p"}, False),
+    (+STEP, {"n"}, True), (-STEP, {"n"}, True),
+    (+STEP, {"p"}, False), (-STEP, {"p"}, False),
 ])
 def test_polarity(vdd, offset, kinds, down):
+    """Away from the level where the node has that diffusion, else in the sense of its one diffusion."""
     assert upsets.polarity(vdd / 2 + offset, kinds, vdd) is down
+
+
+def test_polarity_without_a_diffusion_fails():
+    with pytest.raises(UpsetError, match="without a diffusion"):
+        upsets.polarity(0.0, set(), 1.2)
 
 
 @pytest.mark.parametrize("down, ends", [(True, "x0.dyn_t 0"), (False, "0 x0.dyn_t")])
@@ -686,6 +702,21 @@ def test_make_setup(corner, vdd, searched):
     assert 0 < setup.checker_load < 1e-13
 
 
+def test_stale_netlist_fails(tmp_path):
+    """An extracted netlist older than its GDS, or a missing one, stops the study."""
+    gds, netlist = tmp_path / "dr_xor2.gds", tmp_path / "dr_xor2.spice"
+    netlist.write_text("* extracted\n")
+    gds.write_text("layout\n")
+    os.utime(netlist, (1_000_000, 1_000_000))
+    os.utime(gds, (1_000_001, 1_000_001))
+    with pytest.raises(bench.BenchError, match="older than"):
+        bench.current(netlist, gds)
+    os.utime(netlist, (1_000_002, 1_000_002))
+    bench.current(netlist, gds)
+    with pytest.raises(bench.BenchError, match="no such file"):
+        bench.current(tmp_path / "dr_ao21.spice", gds)
+
+
 # Bench: document
 
 CORNERS = [corner.name for corner in corners.load(ROOT / corners.LIMITS)]
@@ -757,7 +788,7 @@ def test_document():
             "     - 1.73 to 1.83 (down, hold +0.8 ns, word A_T B_T)\n") in text
     assert "     - above 200 (up, hold +0.8 ns, word A_F B_F)" in text
     assert "     - 4.47 to 200 (down, hold +0.8 ns, word A_T B_F)" in text
-    assert "   * - dr_and2\n     - mid_t\n     - no diffusion to strike it" in text
+    assert "   * - dr_and2\n     - mid_t\n     - not struck in a searched window" in text
     assert '"typ_1p20V_25C", "dr_and2", "dyn_t", "precharge -0.3 ns", "wrong", "1", "200"' in text
     assert '"slow_1p08V_125C", "dr_chk2", "done_b", "hold +0.8 ns", "false alarm", "1", "200"' in text
 

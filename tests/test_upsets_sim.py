@@ -120,6 +120,24 @@ def test_strike_moves_its_charge(tmp_path):
         assert strike_faults(charge, not down, moved, peak), f"{charge:g} fC: the check passes the other sense"
 
 
+def test_strike_charge_at_the_study_step(tmp_path):
+    """The study's own solver settings on the same capacitor: a node that hardly moves gives ngspice nothing to
+    shorten its steps on, and the strike's charge comes out several percent high."""
+    lines = ["* strike source at the study's step", f"C0 node0 0 {CAPACITOR:g} IC={START_LEVEL:g}",
+             upsets.strike_line("Istrike0", "node0", upsets.FIRST, True, STRIKE_START),
+             "Vmarks marks 0 PWL(0 0 " + " ".join(f"{STRIKE_START + mark * 1e-9:.9g} 0" for mark in upsets.MARKS) + ")",
+             "Rmarks marks 0 1meg", f".option {upsets.OPTIONS}", ".control", "save v(node0)",
+             f"tran 1p {STRIKE_END:g} 0 {upsets.STEP:g} uic", "set wr_singlescale", "wrdata waves.txt v(node0)",
+             "quit", ".endc", ".end", ""]
+    print(f"striking 1 pF with {upsets.FIRST:g} fC at {upsets.OPTIONS} and a {upsets.STEP * 1e12:g} ps step")
+    ngspice.run("\n".join(lines), tmp_path, "strike")
+    data = ngspice.read_columns(tmp_path / "waves.txt", 1)
+    moved = CAPACITOR * (data[0, 1] - data[-1, 1]) / 1e-15
+    print(f"  {moved:.4g} fC out of the node")
+    assert abs(moved - upsets.FIRST) <= CHARGE_AGREEMENT * upsets.FIRST, \
+        f"it took {moved:.4g} fC out of the node, not {upsets.FIRST:g} fC"
+
+
 # Hand check of review R7
 
 def trip_level(setup, folder):
@@ -159,6 +177,9 @@ def test_hand_check_of_dyn_f(setup, dyn_f_study, tmp_path):
     trip = trip_level(setup, tmp_path / "trip")
     swing = precharged - trip
     hand = capacitance * swing / 1e-15
+
+    # count the cycles by hand: two unstruck, the first charge and each search step
+    assert dyn_f_study.cycles == 2 + 1 + upsets.STEPS
 
     # compare with the middle of the simulated bracket
     case = dyn_f_study.cases[0]
@@ -212,3 +233,36 @@ def test_dual_rail_cell_gives_no_wrong_word(setup, dyn_f_study, tmp_path):
     for case in (study.cases[0] for study in studies):
         wrong = [charge for charge, seen in case.outcomes.items() if seen == upsets.WRONG]
         assert not wrong, f"{case.node} of dr_and2 gave a wrong word at {min(wrong):.3g} fC"
+
+
+# Capture time
+
+LONG_EVALUATION = 6.0
+
+
+def test_masked_charge_stays_masked_in_a_longer_evaluation(tmp_path, monkeypatch):
+    """Review of the study, fault 2, at slow_1p08V_125C: dyn_t of dr_and2 struck toward VSS in the hold window with
+    the word 0. The greatest charge that the study reads as masked must stay masked when PC stays high longer."""
+    corner = corners.find("slow_1p08V_125C")
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(corners.model_lines(corner)) + "\n")
+    setup = bench.make_setup(corner.name, corner.vdd, header, EXTRACTED / f"{CELL}.spice", EXTRACTED)
+    word = next(word for word in upsets.words(CELL) if dict(word)["A_F"] and dict(word)["B_F"])
+    print(f"striking dyn_t of {CELL} with the word 0 at {corner.name}")
+    study = upsets.study(setup, CELL, word, tmp_path / "study", only={("dyn_t", HOLD)})
+    case = study.cases[0]
+    assert case.down and case.low > 0, f"dyn_t gave no masked charge: {case.outcomes}"
+    print(f"  bracket {case.low:.4g} to {case.high:.4g} fC at a {upsets.EVALUATION:g} ns evaluation")
+
+    # strike the greatest masked charge again with PC high for longer
+    evaluation, margin = LONG_EVALUATION, upsets.EVALUATION - upsets.CAPTURE
+    monkeypatch.setattr(upsets, "EVALUATION", evaluation)
+    monkeypatch.setattr(upsets, "CAPTURE", evaluation - margin)
+    monkeypatch.setattr(upsets, "PERIOD", upsets.PRECHARGE + evaluation)
+    monkeypatch.setattr(upsets, "WARMUP", upsets.PRECHARGE + evaluation)
+    found, _ = upsets.simulate(setup, CELL, word, [upsets.Strike("dyn_t", HOLD, case.low, True)],
+                               tmp_path / "long", "long")
+    seen = upsets.outcome(setup, CELL, word, found[0])
+    print(f"  {case.low:.4g} fC with PC high for {evaluation:g} ns: {seen}")
+    assert seen == upsets.MASKED, f"{case.low:.4g} fC, masked at the study's capture, gives {seen} with PC high " \
+                                  f"for {evaluation:g} ns"

@@ -1,6 +1,6 @@
 # esdualrail
 
-esdualrail is a dual-rail domino (DCVSL) cell library for the IHP SG13G2 process, built for detector read-out data paths that must flag an upset instead of passing it on. Every signal travels on a true and a false rail, every cell evaluates once per precharge cycle, and a single-node upset can only produce the spacer (0,0) or the illegal code (1,1), which the checker cell flags. The circuits follow the footed DCVSL of the thesis Evaluation of Error-Detectable Dual-Rail Domino Circuits (section 1.3).
+esdualrail is a dual-rail domino (DCVSL) cell library for the IHP SG13G2 process, built for detector read-out data paths that must flag an upset instead of passing it on. Every signal travels on a true and a false rail, every cell evaluates once per precharge cycle, and the cells are built so that a single-node upset produces the spacer (0,0) or the illegal code (1,1), which the checker cell flags. The upset study (doc/upsets.rst) finds no strike during evaluation that turns a valid word into the other one, and lists the strikes that still get past the checker. The circuits follow the footed DCVSL of the thesis Evaluation of Error-Detectable Dual-Rail Domino Circuits (section 1.3).
 
 Cells are double-height row cells, 7.56 um tall on their own 0.48 um site (DualRailSite), with VSS on both outer Metal1 rails and VDD in the middle, so that they abut the kit's sg13g2_stdcell rows. No cell has Metal2 or Via1 within 0.46 um of a rail's centre, so a power grid's via stack may land anywhere on any rail, as on the kit's cells. Each dynamic node's n+ diffusion sits inside its own ptap guard ring, and the true and false nodes of a pair are drawn at least 2.0 um apart.
 
