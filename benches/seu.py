@@ -298,7 +298,9 @@ def document(runs, run):
     # Least critical charge of every node
     lines += ["Least critical charge of each node", "----------------------------------", "",
               "Over every word and searched window, in fC. The range runs from the greatest charge seen masked to "
-              "the least seen upset, so the critical charge lies inside it.", ""]
+              "the least seen upset, so the critical charge lies inside it. A node whose searched cases were all "
+              f"masked at {upsets.FIRST:g} fC reads above that, though its strikes at the other times can still be "
+              "misses below.", ""]
     least = [least_per_node(cases) for _, _, _, cases in runs]
     struck = {(cell, node) for _, _, nodes, _ in runs for cell, names_of in nodes.items() for node in names_of}
     rows = []

@@ -62,7 +62,7 @@ The architecture was then fixed for every finding in the table.
      - Counted as first planned, the upset study came to about 10,500 ngspice runs (some 199 CPU-minutes), past signoff's 30-minute bench time-out on 2 cores.
      - blocks CI
      - Each case is struck once at 200 fC, and only unmasked cases are searched by geometric bisection in 7 steps. Several strikes share one transient, and the study is given 12 CPU-minutes.
-     - The study's run time in its own report, within budget. Not built yet.
+     - The study prints its strike cycles and CPU-minutes (strike_cycles, cpu_minutes) at each corner and sets its bench time to 30 minutes. In the .ci/run of a clean clone of 8d9f7ce it took 12.60 CPU-minutes at typ_1p20V_25C and 8.15 at slow_1p08V_125C, over the budget that P3 raised to 16, because it now strikes every node in each word and window (U1). The row plan:budget:upsets in signoff/pending holds the excess.
    * - R11
      - The time budget overran its target with nothing set aside for setup and tests. Characterisation alone needed about 83 CPU-minutes, and smaller tables on 2-core machines would have broken the rebuilt check between machines.
      - blocks CI on 2 cores
@@ -147,7 +147,7 @@ A third reading of the plan, after the first cells were characterised, gave five
      - With four precharge and two spacer strike times and a following stage, the upset study grows to about 850 cases a corner and 25 to 50 CPU-minutes, past its budget of 12.
      - breaks the budget
      - Strike times of one node and word share one transient; only the hold window is searched at both corners; the other windows are classified at 200 fC and searched at two times only; the budget line is 16.
-     - Not built yet: the study's own count of strike cycles and CPU-minutes in its report. The row plan:bench:seu in signoff/pending holds it open.
+     - The study's own count, 2,187 strike cycles at typ_1p20V_25C and 1,473 at slow_1p08V_125C in the .ci/run of a clean clone of 8d9f7ce, with 20.75 CPU-minutes in all. The strikes of one cell and word at one charge share a transient, only the hold window is searched at the slow corner, and the solver runs at a relative tolerance of 2e-4 with a 400 ps largest step. On an earlier version of the study (487 cases a corner, before U1, U3 and U6), two scratch runs of all of it at typ_1p20V_25C, one at these settings and one at 1e-4, chgtol 1e-16 and 100 ps, put 213 of 230 searched brackets in the same place and the other 17 one bisection step apart. Those runs are not in the repository. tests/test_upsets_sim.py repeats the comparison on one node. The row plan:budget:upsets holds the excess over 16.
    * - P4
      - A router Via1 on the track next to a rail has its Metal2 landing 0.10 to 0.17 um from a strap's Metal2 landing on the rail, below the spacing, because a landing longer than 1 um takes the wide-metal spacing of 0.24 um. A pin whose only clear crossings lie on those tracks cannot be reached under a strap.
      - routed DRC fails for some placements

@@ -3,10 +3,12 @@
 import math
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
-from esdualrail import cells, logic
+from esdualrail import cells, logic, ngspice
+from esdualrail.characterise import follower_tie
 
 # Strike current, Q / (tf - tr) * (exp(-t / tf) - exp(-t / tr)), in seconds
 RISE = 50e-12
@@ -346,8 +348,6 @@ def observed(cell):
 
 def deck(setup, cell, word, strikes, extra=()):
     """A transient of one word with one strike a cycle; extra names more nodes of the struck cell to save."""
-    from esdualrail.characterise import follower_tie
-
     model = cells.load(cell)
     levels = dict(word)
     lines = [f"* upsets of {cell}, word {word_text(word)}",
@@ -440,21 +440,20 @@ class Study:
 
 
 def simulate(setup, cell, word, strikes, folder, stem, extra=()):
-    """Run one transient and read it; the cycles and CPU time are added to cost."""
-    from esdualrail import ngspice
-
+    """Run one transient; its cycles' readings and its CPU seconds."""
     text, names = deck(setup, cell, word, strikes, extra)
+
+    # Remove the last run's waves, so that a run that writes none fails
+    (Path(folder) / "waves.txt").unlink(missing_ok=True)
     try:
         run = ngspice.run(text, folder, stem)
     except ngspice.SimulationError as error:
         raise UpsetError(str(error)) from None
-    return read_run(folder / "waves.txt", names, strikes), run.cpu_seconds
+    return read_run(Path(folder) / "waves.txt", names, strikes), run.cpu_seconds
 
 
 def read_run(path, names, strikes):
     """The cycles of a run's wave file, which must reach the last capture."""
-    from esdualrail import ngspice
-
     try:
         data = ngspice.read_columns(path, len(names))
     except ngspice.SimulationError as error:
@@ -480,8 +479,6 @@ def study(setup, cell, word, folder, only=None):
     """Strike every node of one word in every window, then search the critical charge where a window is searched.
 
     only limits the study to these (node, window) pairs."""
-    from esdualrail import ngspice
-
     netlist = open(setup.netlists[cell]).read()
     nodes = struck_nodes(netlist, cell)
     result = Study(cell, word, [])

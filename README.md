@@ -31,6 +31,16 @@ Capture a word by sampling both rails of every pair, DONE and ERR at the end of 
 
 The upset study (benches/seu.py, the bench seu of `signoff run`) strikes every node of dr_and2, dr_xor2, dr_ao21 and dr_chk2 but the supplies and input pins with a double-exponential current, at both corners, on the extracted netlists. Each logic cell drives a following copy of itself and a dr_chk2, and each strike is read at the struck cell, the follower and ERR. Strikes come during evaluation once the word is valid (hold), in the last 1.0 ns of precharge, and after PC rises before late inputs arrive (spacer). The gated rows are the hold-window rows: no strike may turn a valid word into the other one. doc/upsets.rst, which `make upsets-doc` writes from the last signoff run, gives the method, the least critical charge of every node and the misses, and `make test` prints every miss.
 
+In the .ci/run of a clean clone of 8d9f7ce, no hold-window strike gave the other valid word at either corner. The least critical charge was 2.78 fC at typ_1p20V_25C and 2.62 fC at slow_1p08V_125C, both on dr_and2's dyn_t struck toward VSS with the word 0. These strikes still get past the checker:
+
+| Miss | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| a strike just before or after PC rises, before the inputs arrive, shows the other valid word until the right rail fires | 263 cases | 263 cases |
+| an illegal code at the capture with ERR low, mostly a follower that took up a partial rail or an output strike | 53 cases | 48 cases |
+| a dr_chk2 strike raises ERR on a valid word, or lowers DONE | 16 and 16 cases | 16 and 16 cases |
+
+Strikes from 0.3 ns before PC rises to the inputs' arrival gave the wrong words, none 1.0 ns before. Such a strike can therefore make the next domino stage take up the other word. The readings hold for a capture 2.0 ns after a hold strike. Hold PC high longer and a partial rail turns into an illegal code from smaller charges (tests/misses.txt).
+
 ## Building
 
 On a fresh machine, from the repository root:
