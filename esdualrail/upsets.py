@@ -349,7 +349,6 @@ def observed(cell):
 def deck(setup, cell, word, strikes, extra=()):
     """A transient of one word with one strike a cycle; extra names more nodes of the struck cell to save."""
     model = cells.load(cell)
-    levels = dict(word)
     lines = [f"* upsets of {cell}, word {word_text(word)}",
              f'.include "{setup.header}"']
     for name in dict.fromkeys((cell, CHECKER)):
