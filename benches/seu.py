@@ -142,7 +142,7 @@ def main(arguments=None):
     found = upsets.misses(cases)
     lines = [miss_line(*miss) for miss in found]
     (folder / "misses.txt").write_text("".join(line + "\n" for line in lines))
-    nodes = {cell: list(upsets.struck_nodes(Path(setup.netlists[cell]).read_text(), cell)) for cell in upsets.STUDIED}
+    nodes = {study.cell: study.nodes for study in studies}
     (folder / "cases.json").write_text(json.dumps({"corner": corner, "figures": values, "nodes": nodes,
                                                    "cases": [record(case) for case in cases]}, indent=1) + "\n")
     print(f"{len(found)} misses at {corner}, listed in {folder / 'misses.txt'}")
@@ -156,39 +156,54 @@ def main(arguments=None):
 # Document
 
 def load_cases(path):
-    """The corner, figures and cases that one run of the study wrote."""
+    """The corner, figures, struck nodes and cases that one run of the study wrote."""
     try:
         found = json.loads(Path(path).read_text())
-        corner, figures, nodes, cases = found["corner"], found["figures"], found["nodes"], found["cases"]
+        corner, figures, nodes = found["corner"], found["figures"], found["nodes"]
+        cases = [case_of(entry) for entry in found["cases"]]
     except OSError as error:
         raise BenchError(f"{path}: {error.strerror}") from None
-    except (ValueError, KeyError, TypeError) as error:
+    except (ValueError, KeyError, TypeError, AttributeError, upsets.UpsetError) as error:
         raise BenchError(f"{path}: no study's cases ({error})") from None
     if not cases or not nodes:
         raise BenchError(f"{path}: no case or no node")
     return corner, figures, nodes, cases
 
 
+def case_of(entry):
+    """A Case from its record, whose charge range must be the one that its outcomes give."""
+    model = cells.load(entry["cell"])
+    high_rails = set(entry["word"].split())
+    rails = sorted(rail for pair in model.PAIRS for rail in pair)
+    if high_rails - set(rails):
+        raise ValueError(f"word {entry['word']!r} names rails that {entry['cell']} does not have")
+    case = upsets.Case(entry["cell"], tuple((rail, int(rail in high_rails)) for rail in rails), entry["node"],
+                       upsets.Window(entry["window"], entry["time_ns"]), entry["down"], entry["searched"])
+    if len(entry["charges_fc"]) != len(entry["outcomes"]):
+        raise ValueError(f"{entry['node']}: {len(entry['charges_fc'])} charges and {len(entry['outcomes'])} outcomes")
+    for charge, outcome in zip(entry["charges_fc"], entry["outcomes"]):
+        case.record(float(charge), outcome)
+    if (case.low, None if case.high == float("inf") else case.high) != (entry["low_fc"], entry["high_fc"]):
+        raise ValueError(f"{entry['node']}: the charge range does not follow from the outcomes")
+    return case
+
+
 def charge_range(case):
     """Critical charge of a case as text, in fC."""
-    if case["outcomes"][0] == upsets.MASKED:
+    if case.first == upsets.MASKED:
         return f"above {upsets.FIRST:g}"
-    if case["high_fc"] is None or not case["searched"]:
+    if case.high == float("inf") or not case.searched:
         return f"{upsets.FIRST:g} or less"
-    return f"{case['low_fc']:.3g} to {case['high_fc']:.3g}"
+    return f"{case.low:.3g} to {case.high:.3g}"
 
 
 def least_per_node(cases):
     """{(cell, node): the searched case of least critical charge}."""
-    found = {}
+    groups = {}
     for case in cases:
-        if not case["searched"]:
-            continue
-        key = (case["cell"], case["node"])
-        order = (case["low_fc"], case["high_fc"] if case["high_fc"] is not None else float("inf"))
-        if key not in found or order < found[key][0]:
-            found[key] = (order, case)
-    return {key: case for key, (_, case) in found.items()}
+        if case.searched:
+            groups.setdefault((case.cell, case.node), []).append(case)
+    return {key: upsets.least(group) for key, group in groups.items()}
 
 
 def table(header, rows):
@@ -308,9 +323,8 @@ def document(runs, run):
         row = [key[0], key[1]]
         for found in least:
             case = found.get(key)
-            row.append(f"{charge_range(case)} ({'down' if case['down'] else 'up'}, {case['window']} "
-                       f"{case['time_ns']:+.1f} ns, word {case['word']})" if case else
-                       "not struck in a searched window")
+            row.append(f"{charge_range(case)} ({'down' if case.down else 'up'}, {case.window}, "
+                       f"word {upsets.word_text(case.word)})" if case else "not struck in a searched window")
         rows.append(row)
     lines += table(["Cell", "Node", *names], rows)
 
@@ -322,17 +336,12 @@ def document(runs, run):
     rows = []
     for corner, _, _, cases in runs:
         groups = {}
-        for case in cases:
-            kinds = (upsets.ALARM, upsets.LOST) if case["cell"] == upsets.CHECKER else (upsets.WRONG, upsets.UNFLAGGED)
-            for kind in kinds:
-                charges = [charge for charge, seen in zip(case["charges_fc"], case["outcomes"]) if seen == kind]
-                if charges:
-                    key = (case["cell"], case["node"], case["window"], case["time_ns"], kind)
-                    count, least_charge = groups.get(key, (0, float("inf")))
-                    groups[key] = (count + 1, min(least_charge, min(charges)))
-        for (cell, node, window, at, kind), (count, charge) in sorted(
-                groups.items(), key=lambda item: (upsets.STUDIED.index(item[0][0]), item[0][1:])):
-            rows.append([corner, cell, node, f"{window} {at:+.1f} ns", kind, str(count), f"{charge:.3g}"])
+        for case, kind, charge in upsets.misses(cases):
+            key = (upsets.STUDIED.index(case.cell), case.node, case.window, kind)
+            count, least_charge = groups.get(key, (0, float("inf")))
+            groups[key] = (count + 1, min(least_charge, charge))
+        for (cell, node, window, kind), (count, charge) in sorted(groups.items()):
+            rows.append([corner, upsets.STUDIED[cell], node, str(window), kind, str(count), f"{charge:.3g}"])
     lines += csv_table(["Corner", "Cell", "Node", "Window", "Outcome", "Cases", "Least fC"], rows)
     return "\n".join(lines)
 

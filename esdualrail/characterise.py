@@ -410,8 +410,7 @@ def when(state):
 
 def pulse_words(cell):
     """(a word that raises the true rail, a word that raises the false rail), with no spacer pair."""
-    full = [word for word in logic.words(cell)
-            if all(word[true] != word[false] for true, false in cell.PAIRS)]
+    full = logic.full_words(cell)
     true_output, false_output = list(cell.FUNCTION)
     one = next(word for word in full if logic.output_level(cell, true_output, word))
     zero = next(word for word in full if logic.output_level(cell, false_output, word))
@@ -551,7 +550,7 @@ def flipped(cell, rail, word):
 def setup_cases(cell):
     """(rail, word) for each data rail and each full word in which the rail is high and the outputs change
     when its pair flips: if the rail returns to the spacer late, the word's tree still conducts through it."""
-    full = [word for word in logic.words(cell) if all(word[true] != word[false] for true, false in cell.PAIRS)]
+    full = logic.full_words(cell)
     found = []
     for pair in cell.PAIRS:
         for rail in pair:

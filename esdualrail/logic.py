@@ -106,6 +106,11 @@ def words(cell):
     return found
 
 
+def full_words(cell):
+    """Every legal word with no pair at the spacer, in the order of words()."""
+    return [word for word in words(cell) if all(word[true] != word[false] for true, false in cell.PAIRS)]
+
+
 def states(cell):
     """Every assignment of the data rails, illegal codes included, in a fixed order."""
     rails = data_rails(cell)

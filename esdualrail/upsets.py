@@ -49,9 +49,8 @@ SETTLE = 0.5
 MASKED, SPACER, FLAGGED, UNFLAGGED, WRONG = "masked", "spacer", "illegal flagged", "illegal unflagged", "wrong"
 LOGIC_OUTCOMES = (MASKED, SPACER, FLAGGED, UNFLAGGED, WRONG)
 
-# Outcomes of a checker's strike, mildest first
+# Outcomes of a checker's strike
 LOST, ALARM = "lost completion", "false alarm"
-CHECKER_OUTCOMES = (MASKED, LOST, ALARM)
 
 
 class UpsetError(Exception):
@@ -107,11 +106,6 @@ class Case:
     @property
     def first(self):
         return self.outcomes[FIRST]
-
-    @property
-    def worst(self):
-        order = CHECKER_OUTCOMES if self.cell == CHECKER else LOGIC_OUTCOMES
-        return max(self.outcomes.values(), key=order.index)
 
     def record(self, charge, outcome):
         self.outcomes[charge] = outcome
@@ -183,9 +177,7 @@ def struck_nodes(netlist, cell):
 
 def words(cell):
     """Every valid word of the cell's pairs, none at the spacer."""
-    model = cells.load(cell)
-    return [tuple(sorted(word.items())) for word in logic.words(model)
-            if all(word[true] != word[false] for true, false in model.PAIRS)]
+    return [tuple(sorted(word.items())) for word in logic.full_words(cells.load(cell))]
 
 
 def expected(cell, word):
@@ -433,6 +425,7 @@ def readings(data, names, strikes):
 class Study:
     cell: str
     word: tuple
+    nodes: list
     cases: list
     cycles: int = 0
     cpu_seconds: float = 0.0
@@ -480,7 +473,7 @@ def study(setup, cell, word, folder, only=None):
     only limits the study to these (node, window) pairs."""
     netlist = open(setup.netlists[cell]).read()
     nodes = struck_nodes(netlist, cell)
-    result = Study(cell, word, [])
+    result = Study(cell, word, list(nodes), [])
 
     # Unstruck cycles with early and late inputs give every node's level at each strike time
     quiet = [Strike(next(iter(nodes)), Window("hold", HOLD), 0.0, True),

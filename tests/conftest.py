@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 
@@ -36,9 +38,7 @@ def listed_misses(path=MISSES):
 
 
 def pytest_collection_modifyitems(config, items):
-    """A listed miss runs and must fail; the list is printed, and a listed test that is gone fails the run."""
-    import pytest
-
+    """A listed miss runs and must fail, and a listed test that is gone from its collected file fails the run."""
     misses = listed_misses()
     for item in items:
         if item.nodeid in misses:

@@ -68,6 +68,13 @@ def test_words_of_dr_and2():
     assert all(logic.is_legal(dr_and2, word) for word in words)
 
 
+def test_full_words_of_dr_and2():
+    words = logic.full_words(dr_and2)
+    assert len(words) == 4
+    assert all(word["A_T"] != word["A_F"] and word["B_T"] != word["B_F"] for word in words)
+    assert words == [word for word in logic.words(dr_and2) if word in words]
+
+
 def test_clock_arcs_of_dr_and2():
     arcs = logic.clock_arcs(dr_and2)
     assert [(arc.output, arc.related) for arc in arcs] == [("X_T", "PC"), ("X_F", "PC")]

@@ -250,16 +250,9 @@ def test_checker_done_time_after_settling(time, outcome):
 
 # Cases and their outcomes
 
-@pytest.mark.parametrize("cell, outcomes, worst", [
-    ("dr_and2", [SPACER, WRONG], WRONG), ("dr_and2", [WRONG, SPACER], WRONG),
-    ("dr_and2", [FLAGGED, UNFLAGGED], UNFLAGGED), ("dr_and2", [UNFLAGGED, FLAGGED], UNFLAGGED),
-    ("dr_and2", [MASKED, SPACER], SPACER), ("dr_and2", [SPACER, MASKED], SPACER),
-    ("dr_chk2", [LOST, ALARM], ALARM), ("dr_chk2", [ALARM, LOST], ALARM),
-])
-def test_worst(cell, outcomes, worst):
-    case = struck(dict(zip([FIRST, 3.0], outcomes)), cell)
-    assert case.worst == worst
-    assert case.first == outcomes[0]
+@pytest.mark.parametrize("outcomes", [[SPACER, MASKED], [MASKED, SPACER]])
+def test_first(outcomes):
+    assert struck(dict(zip([FIRST, 3.0], outcomes))).first == outcomes[0]
 
 
 @pytest.mark.parametrize("charges", [(5.0, 3.0), (3.0, 5.0)])
@@ -329,7 +322,7 @@ def test_search_sees_a_wide_wrong_band():
     2.067 fC, the least charge that misses() gives."""
     case = search(bands(MASKED, 2.0, WRONG, 20.0, FLAGGED))
     assert case.outcomes[case.low] == MASKED and case.outcomes[case.high] == WRONG
-    assert case.worst == WRONG
+    assert WRONG in case.outcomes.values()
     assert [(kind, round(charge, 3)) for _, kind, charge in upsets.misses([case])] == [(WRONG, 2.067)]
 
 
@@ -339,7 +332,7 @@ def test_search_misses_a_narrow_wrong_band():
     case = search(bands(MASKED, 2.0, WRONG, 2.05, FLAGGED))
     assert case.outcomes[case.low] == MASKED and case.outcomes[case.high] == FLAGGED
     assert WRONG not in case.outcomes.values()
-    assert case.worst == FLAGGED
+    assert set(case.outcomes.values()) == {MASKED, FLAGGED}
     assert upsets.misses([case]) == []
 
 
@@ -726,12 +719,18 @@ def every_corner():
     return [bench.load_cases(CASES / name) for name in ("seu_cases_slow.json", "seu_cases_good.json")]
 
 
-def record(cell="dr_and2", node="dyn_t", window="hold", time=0.8, low=1.9, high=2.0, outcomes=None, word="A_T B_T",
-           searched=True):
-    outcomes = outcomes or {FIRST: FLAGGED, low: MASKED, high: FLAGGED}
+def record(cell="dr_and2", node="dyn_t", window="hold", time=0.8, outcomes=None, word="A_T B_T", searched=True):
+    """A record as cases.json holds it, with the charge range that its outcomes give."""
+    outcomes = outcomes or {FIRST: FLAGGED, 1.9: MASKED, 2.0: FLAGGED}
+    masked = [charge for charge, outcome in outcomes.items() if outcome == MASKED]
+    upset = [charge for charge, outcome in outcomes.items() if outcome != MASKED]
     return {"cell": cell, "word": word, "node": node, "window": window, "time_ns": time, "down": True,
-            "searched": searched, "charges_fc": list(outcomes), "outcomes": list(outcomes.values()), "low_fc": low,
-            "high_fc": high}
+            "searched": searched, "charges_fc": list(outcomes), "outcomes": list(outcomes.values()),
+            "low_fc": max(masked, default=0.0), "high_fc": min(upset, default=None)}
+
+
+def read_back(**fields):
+    return bench.case_of(record(**fields))
 
 
 @pytest.mark.parametrize("outcomes, searched, low, high", [
@@ -796,42 +795,56 @@ def test_document():
 @pytest.mark.parametrize("order", [0, 1])
 def test_document_gives_the_least_miss(order):
     """Two words give the same miss at 30 and 12 fC at the typical corner."""
-    pair = [record(outcomes={FIRST: WRONG, 30.0: WRONG}, word="A_T B_T"),
-            record(outcomes={FIRST: WRONG, 12.0: WRONG}, word="A_F B_T")]
+    pair = [read_back(outcomes={FIRST: WRONG, 30.0: WRONG}, word="A_T B_T"),
+            read_back(outcomes={FIRST: WRONG, 12.0: WRONG}, word="A_F B_T")]
     nodes = {"dr_and2": ["dyn_t"]}
     runs = [("typ_1p20V_25C", {"cases": 2}, nodes, pair[::-1] if order else pair),
-            ("slow_1p08V_125C", {"cases": 1}, nodes, [record()])]
+            ("slow_1p08V_125C", {"cases": 1}, nodes, [read_back()])]
     text = bench.document(runs, "the test run")
     assert '   "typ_1p20V_25C", "dr_and2", "dyn_t", "hold +0.8 ns", "wrong", "2", "12"\n' in text
 
 
-@pytest.mark.parametrize("case, text", [
-    (record(outcomes={FIRST: MASKED}, low=FIRST, high=None), "above 200"),
-    (record(outcomes={FIRST: MASKED}, low=FIRST, high=None, searched=False), "above 200"),
-    (record(window="precharge", time=-0.1, outcomes={FIRST: WRONG}, low=0.0, high=FIRST, searched=False),
-     "200 or less"),
-    (record(window="spacer", time=0.2, outcomes={FIRST: WRONG}, low=0.0, high=FIRST, searched=False), "200 or less"),
-    (record(window="precharge", time=0.0, low=1.9, high=2.0), "1.9 to 2"),
-    (record(window="spacer", time=0.2, low=0.0, high=0.106), "0 to 0.106"),
+@pytest.mark.parametrize("fields, text", [
+    ({"outcomes": {FIRST: MASKED}}, "above 200"),
+    ({"outcomes": {FIRST: MASKED}, "searched": False}, "above 200"),
+    ({"window": "precharge", "time": -0.1, "outcomes": {FIRST: WRONG}, "searched": False}, "200 or less"),
+    ({"window": "spacer", "time": 0.2, "outcomes": {FIRST: WRONG}, "searched": False}, "200 or less"),
+    ({"window": "precharge", "time": 0.0}, "1.9 to 2"),
+    ({"window": "spacer", "time": 0.2, "outcomes": {FIRST: WRONG, 0.106: WRONG}}, "0 to 0.106"),
 ])
-def test_charge_range(case, text):
-    assert bench.charge_range(case) == text
+def test_charge_range(fields, text):
+    assert bench.charge_range(read_back(**fields)) == text
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_least_per_node(order):
-    cases = [record(low=3.0, high=3.2, word="A_T B_T"), record(low=3.05, high=3.08, word="A_F B_T"),
-             record(low=3.0, high=3.1, word="A_T B_F"), record(node="foot", low=200.0, high=None),
-             record(low=0.5, high=200.0, window="precharge", time=-0.3, searched=False),
-             record(node="mid_t", low=0.5, high=200.0, window="spacer", time=0.2, searched=False)]
+    cases = [read_back(outcomes={FIRST: FLAGGED, 3.0: MASKED, 3.2: FLAGGED}, word="A_T B_T"),
+             read_back(outcomes={FIRST: FLAGGED, 3.05: MASKED, 3.08: FLAGGED}, word="A_F B_T"),
+             read_back(outcomes={FIRST: FLAGGED, 3.0: MASKED, 3.1: FLAGGED}, word="A_T B_F"),
+             read_back(node="foot", outcomes={FIRST: MASKED}),
+             read_back(outcomes={FIRST: WRONG, 0.5: MASKED}, window="precharge", time=-0.3, searched=False),
+             read_back(node="mid_t", outcomes={FIRST: WRONG, 0.5: MASKED}, window="spacer", time=0.2,
+                       searched=False)]
     found = bench.least_per_node(cases[::-1] if order else cases)
     assert set(found) == {("dr_and2", "dyn_t"), ("dr_and2", "foot")}
-    assert found[("dr_and2", "dyn_t")]["word"] == "A_T B_F"
-    assert found[("dr_and2", "foot")]["low_fc"] == 200.0
+    assert upsets.word_text(found[("dr_and2", "dyn_t")].word) == "A_T B_F"
+    assert found[("dr_and2", "foot")].low == 200.0
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_least_per_node_counts_a_missing_upset_as_infinite(order):
-    pair = [record(low=3.0, high=None, word="A_T B_T"), record(low=3.0, high=90.0, word="A_F B_T")]
+    pair = [read_back(outcomes={FIRST: MASKED, 3.0: MASKED}, word="A_T B_T"),
+            read_back(outcomes={FIRST: FLAGGED, 3.0: MASKED, 90.0: FLAGGED}, word="A_F B_T")]
     found = bench.least_per_node(pair[::-1] if order else pair)
-    assert found[("dr_and2", "dyn_t")]["word"] == "A_F B_T"
+    assert upsets.word_text(found[("dr_and2", "dyn_t")].word) == "A_F B_T"
+
+
+@pytest.mark.parametrize("fields, message", [
+    ({"word": "A_T C_T"}, "names rails that dr_and2 does not have"),
+    ({"low_fc": 1.0}, "does not follow from the outcomes"),
+    ({"high_fc": None}, "does not follow from the outcomes"),
+    ({"outcomes": [FLAGGED]}, "3 charges and 1 outcomes"),
+])
+def test_garbled_record_fails(fields, message):
+    with pytest.raises(ValueError, match=message):
+        bench.case_of({**record(), **fields})
