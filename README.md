@@ -68,7 +68,7 @@ make test   # the build, the pytest tests, then signoff run
 
 The build needs Python 3.11 with venv, Magic 8.3, KLayout with its Python module, netgen, ngspice 45, Icarus Verilog, patch and the IHP SG13G2 kit under `$PDK_ROOT`. The tests also need OpenROAD, OpenSTA (`sta`) and the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME`, which read the LEFs, route each cell's pins, place and route the block and time the libraries. `make` installs numpy, scipy and pytest into .venv from requirements.txt. `.ci/run` installs make, patch and python3-venv when they are missing and calls `make test`.
 
-Sign-off is the machine's `signoff` command, which the project needs and does not carry. It is configured in signoff/esdualrail.toml. The specification's limits are the locked copy signoff/esdualrail.limits.toml, which is never edited. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and CI accepts it while the library is under construction. Test cases that fail are listed in tests/misses.txt.
+Sign-off is the machine's `signoff` command, which the project needs and does not carry. It is configured in signoff/esdualrail.toml. The specification's limits are the locked copy signoff/esdualrail.limits.toml, which is never edited. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and CI accepts it while the library is under construction. The locked list of open rows, which `signoff run` compares with this file, allows only rows of signoff's own items (esdualrail:CHECK:ITEM), rows of the plan's parts that are not built yet (plan:...) and rows whose reason starts with 'tool:'. A stretch row gates nothing in `signoff run`, but each missed one has its own esdualrail:spec row, whose reason starts with 'stretch row, missed'. Test cases that fail are listed in tests/misses.txt.
 
 ## Layout sources
 
