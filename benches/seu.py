@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import resource
+import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -17,8 +18,7 @@ from esdualrail import cells, corners, libfile, upsets  # noqa: E402
 from decks import BenchError, setting  # noqa: E402
 
 CELL = "dr_and2"
-EXTRACTED = ROOT / "build" / "extracted"
-GDS = ROOT / "build" / "gds"
+CONFIG = ROOT / "signoff" / "esdualrail.toml"
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 
 # The block merges DONE into an AND3 and ERR into an OR3
@@ -42,17 +42,27 @@ def capacitance(path, cell, pin):
     return value * 1e-12
 
 
-def current(netlist, gds):
-    """An extracted netlist must exist and be newer than the GDS it was extracted from."""
-    for path in (netlist, gds):
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
-    if netlist.stat().st_mtime < gds.stat().st_mtime:
-        raise BenchError(f"{netlist} is older than {gds}; run make extract")
+def extract(folder, names=upsets.STUDIED, config=CONFIG):
+    """Extract the cells from the built GDS with signoff's own extraction into folder/extracted, on one core,
+    and return that folder. The study reads these netlists, not build/extracted, which may be stale or edited."""
+    to, work = Path(folder) / "extracted", Path(folder) / "extraction"
+    for path in (to / f"{name}.spice" for name in names):
+        path.unlink(missing_ok=True)
+    try:
+        run = subprocess.run(["signoff", "extract", str(config), *names, "-j", "1", "--out", str(work), "--to",
+                              str(to)], capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"signoff extract could not start: {error}") from None
+    if run.returncode:
+        last = (run.stderr.strip() or run.stdout.strip() or "no output").splitlines()[-1]
+        raise BenchError(f"signoff extract of {' '.join(names)} exited with {run.returncode}: {last}")
+    if missing := [name for name in names if not (to / f"{name}.spice").is_file()]:
+        raise BenchError(f"signoff extract wrote no netlist of {' '.join(missing)} in {to}")
+    return to
 
 
 def same_cell(supplied, built, cell):
-    """The netlist that signoff supplies must be the one that build/extracted holds for the other cells."""
+    """The netlist that signoff supplies must be the one that the bench's own extraction gives."""
     try:
         ours = upsets.subcircuit(Path(supplied).read_text(), cell)
         theirs = upsets.subcircuit(Path(built).read_text(), cell)
@@ -61,15 +71,14 @@ def same_cell(supplied, built, cell):
     except upsets.UpsetError as error:
         raise BenchError(str(error)) from None
     if ours != theirs:
-        raise BenchError(f"{built} differs from the {cell} that signoff supplies; run make extract")
+        raise BenchError(f"{built} differs from the {cell} that signoff supplies")
 
 
-def make_setup(corner, vdd, header, netlist, extracted=EXTRACTED, lib_dir=ROOT / "lib", gds_dir=GDS):
-    """Netlists and loads of the study at one corner."""
+def make_setup(corner, vdd, header, netlist, extracted, lib_dir=ROOT / "lib"):
+    """Netlists and loads of the study at one corner: signoff's netlist of CELL, and the others from the folder
+    extracted, whose CELL must equal signoff's."""
     netlists = {cell: netlist if cell == CELL else Path(extracted) / f"{cell}.spice" for cell in upsets.STUDIED}
     same_cell(netlist, Path(extracted) / f"{CELL}.spice", CELL)
-    for cell in upsets.STUDIED:
-        current(Path(extracted) / f"{cell}.spice", Path(gds_dir) / f"{cell}.gds")
 
     # Follower inputs from the library, and the kit gates after the checker
     lib = Path(lib_dir) / f"esdualrail_{corner}.lib"
@@ -119,7 +128,7 @@ def main(arguments=None):
     started = time.process_time()
     try:
         corner, vdd, header, netlist, folder = setting()
-        setup = make_setup(corner, vdd, header, netlist)
+        setup = make_setup(corner, vdd, header, netlist, extract(folder))
 
         # One worker and run folder for each cell and word
         jobs = [(setup, cell, word, str(folder / f"{cell}_{index}"))

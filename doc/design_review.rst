@@ -433,8 +433,8 @@ The upset study of doc/upsets.rst was added as the bench seu (benches/seu.py and
    * - U5
      - Only dr_and2 was compared with the netlist that signoff supplies. A copy of build/extracted/dr_xor2.spice with one device widened passed unseen.
      - costs later
-     - The bench also requires every extracted netlist that it reads to be newer than its GDS in build/gds.
-     - tests/test_upsets.py, test_stale_netlist_fails.
+     - The bench extracts dr_and2, dr_xor2, dr_ao21 and dr_chk2 from the built GDS itself, with ``signoff extract`` on one core into its own run folder, and its dr_and2 must equal the netlist that signoff supplies. A first fix required each netlist in build/extracted to be newer than its GDS; it did not catch the failing case, because an edited copy is newer than its GDS.
+     - tests/test_upsets.py, test_extract and test_extract_fails; the study of ``signoff run``.
    * - U6
      - The inputs of the precharge and spacer windows arrived at +1.2 ns, not at the latest time that the evaluation allows. With them at +2.2 ns the unstruck cycle still read right at both corners, and the least charge that gave a wrong word at spacer +0.2 ns on dyn_t of dr_and2 fell from 3.53 to 2.95 fC at slow_1p08V_125C.
      - documentation only

@@ -37,13 +37,18 @@ def listed_misses(path=MISSES):
     return found
 
 
+def gone_misses(misses, collected, root):
+    """The listed tests whose file is missing, or whose file was collected without them."""
+    files = {test.split("::")[0] for test in collected}
+    return [test for test in misses if not (Path(root) / test.split("::")[0]).is_file()
+            or (test.split("::")[0] in files and test not in collected)]
+
+
 def pytest_collection_modifyitems(config, items):
-    """A listed miss runs and must fail, and a listed test that is gone from its collected file fails the run."""
+    """A listed miss runs and must fail, and a listed test that is gone fails the run."""
     misses = listed_misses()
     for item in items:
         if item.nodeid in misses:
             item.add_marker(pytest.mark.xfail(strict=True, reason=f"listed miss: {misses[item.nodeid]}"))
-    collected = {item.nodeid for item in items}
-    if gone := [test for test in misses if test not in collected and test.split("::")[0] in
-                {item.nodeid.split("::")[0] for item in items}]:
+    if gone := gone_misses(misses, {item.nodeid for item in items}, config.rootpath):
         raise pytest.UsageError(f"tests/misses.txt lists tests that do not exist: {', '.join(gone)}")

@@ -2,7 +2,6 @@
 
 import importlib.util
 import math
-import os
 import re
 import shutil
 from dataclasses import replace
@@ -18,6 +17,7 @@ from esdualrail.upsets import (ALARM, FIRST, FLAGGED, LEAST, LOST, MASKED, SPACE
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "seu.py"
+EXTRACTED = ROOT / "build" / "extracted"
 STEP = 1e-3   # V past a level limit
 
 # Times of the made-up cycles in ps: PC rises at 1.6 ns and the rails are captured at 4.4 ns
@@ -665,7 +665,7 @@ def test_same_cell(tmp_path):
 def test_different_cell(tmp_path, old, new):
     built = tmp_path / "dr_and2.spice"
     built.write_text(netlist("seu_netlist_good.spice").replace(old, new))
-    with pytest.raises(bench.BenchError, match="run make extract"):
+    with pytest.raises(bench.BenchError, match="differs from the dr_and2 that signoff supplies"):
         bench.same_cell(CASES / "seu_netlist_good.spice", built, "dr_and2")
 
 
@@ -685,29 +685,29 @@ def test_same_cell_unreadable(supplied, built, message):
     ("typ_1p20V_25C", 1.2, upsets.SEARCHED), ("slow_1p08V_125C", 1.08, upsets.SEARCHED_ELSEWHERE),
 ])
 def test_make_setup(corner, vdd, searched):
-    netlist = bench.EXTRACTED / "dr_and2.spice"
+    netlist = EXTRACTED / "dr_and2.spice"
     assert netlist.is_file(), f"{netlist} is missing; run make extract"
     print(f"setting up the study at {corner}")
-    setup = bench.make_setup(corner, vdd, "header.spice", netlist)
+    setup = bench.make_setup(corner, vdd, "header.spice", netlist, EXTRACTED)
     assert setup.searched == searched
     assert set(setup.inputs) == set(upsets.LOGIC)
     assert all(0 < farads < 1e-13 for pair in setup.inputs.values() for farads in pair)
     assert 0 < setup.checker_load < 1e-13
 
 
-def test_stale_netlist_fails(tmp_path):
-    """An extracted netlist older than its GDS, or a missing one, stops the study."""
-    gds, netlist = tmp_path / "dr_xor2.gds", tmp_path / "dr_xor2.spice"
-    netlist.write_text("* extracted\n")
-    gds.write_text("layout\n")
-    os.utime(netlist, (1_000_000, 1_000_000))
-    os.utime(gds, (1_000_001, 1_000_001))
-    with pytest.raises(bench.BenchError, match="older than"):
-        bench.current(netlist, gds)
-    os.utime(netlist, (1_000_002, 1_000_002))
-    bench.current(netlist, gds)
-    with pytest.raises(bench.BenchError, match="no such file"):
-        bench.current(tmp_path / "dr_ao21.spice", gds)
+def test_extract(tmp_path):
+    """The bench's own extraction gives the netlist that make extract gives from the same GDS."""
+    folder = bench.extract(tmp_path, ("dr_chk2",))
+    assert (folder / "dr_chk2.spice").read_text() == (EXTRACTED / "dr_chk2.spice").read_text()
+
+
+@pytest.mark.parametrize("names, config, message", [
+    (("nocell",), bench.CONFIG, "exited with 1: .*nocell is not in library.cells"),
+    (("dr_chk2",), CASES / "seu_config_nofile.toml", "exited with 2: .*No such file"),
+])
+def test_extract_fails(tmp_path, names, config, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.extract(tmp_path, names, config)
 
 
 # Bench: document
