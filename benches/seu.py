@@ -265,7 +265,9 @@ def design():
         "One ngspice transient holds every strike of one cell and word at one charge, a cycle each, after one "
         "unstruck cycle like the first, so that each struck cycle follows a whole cycle of the same word. "
         "Precharge restores the dynamic nodes and outputs between strikes, but an inner node of a tree is isolated "
-        "while PC is low, and a strike can leave it at another level for the next cycle.", "",
+        "while PC is low, and a strike can leave it at another level for the next cycle. The critical charges "
+        "below hold for the same word in the cycle before. After another word, an inner tree node left discharged "
+        "lowers the held node, and smaller charges upset dr_xor2 and dr_ao21.", "",
         f"Every reading is taken at the capture, {u.CAPTURE - u.HOLD:g} ns after the hold strike. The figures hold "
         "for that capture time. A partial rail that the checker reads as 0 keeps pulling the follower, so an "
         "evaluation held longer turns smaller charges into illegal codes.", "",

@@ -96,8 +96,8 @@ A second reading of the plan and the specification gave five more cases. Each wa
    * - S1
      - The plan's leakage check used a node behind two off transistors, but in evaluation the foot is on and the false node of dr_and2 leaks through A_F and B_F in parallel. Nothing stated how long PC may stay high.
      - leaves a limit unstated
-     - The cells keep no keeper. With PC held high for 400 us and every input at the spacer, the false node settles at 0.80 V (typ_1p20V_25C) and 0.84 V (slow_1p08V_125C), where the precharge PMOS's own leakage holds it, and the outputs stay below 0.3 percent of VDD. The datasheet limit is 400 us of PC high (doc/template.rst). The fast corner needs the same bench when it is added.
-     - The retention bench and the project's rows dr_and2_retention, dr_xor2_retention and dr_ao21_retention (outputs at most 10 percent of VDD) at both corners, with A_T high and every other input low (dr_ao21: A1_T and B1_F).
+     - The cells keep no keeper. With PC held high for 400 us and every input at the spacer, the false node settles at 0.80 V (typ_1p20V_25C) and 0.84 V (slow_1p08V_125C), where the precharge PMOS's own leakage holds it, and the outputs stay below 0.3 percent of VDD. The documents first stated a limit of 400 us of PC high and now withdraw it. With a following stage, a word held after a different word, typical devices at 125 C or device mismatch, scratch runs outside the repository lost a held word within 400 us, so README and doc/template.rst (Evaluation time) say to keep PC high only for the evaluation and to stop the clock with PC low. The fast corner needs the same bench when it is added.
+     - The retention bench and the project's rows dr_and2_retention, dr_xor2_retention and dr_ao21_retention (outputs at most 10 percent of VDD) at both corners, with A_T high and every other input low (dr_ao21: A1_T and B1_F). They hold one input state of a lone cell with nominal devices, and no bench of the project holds a word with a following stage.
    * - S2
      - A receiver that captures the word on DONE's rise can take a valid but wrong word when a strike on the last pair's node shows the other code before the true rail arrives, with ERR still low.
      - passes a wrong word silently

@@ -172,7 +172,7 @@ tests/test_sta.py times a two-cell netlist (tests/cases/sta_two_cells.v: two dr_
 OpenSTA does not check:
 
 * that inputs only rise while PC is high: the setups have only a fall_constraint, and the cells have no hold or no-change check, so a rail that falls during evaluation is accepted (a helper's scratch run with ``set_input_delay 0.5`` on a_t reported the late fall as met);
-* how long PC stays high: the library states no high-time limit, so the 400 us retention limit of the keeperless nodes is the user's to keep (a helper's scratch run with 500 us of PC high reported only the low width);
+* how long PC stays high: the library states no high-time limit, and a word held with PC high is not kept (doc/template.rst, Evaluation time), so keep PC high only for the evaluation (a helper's scratch run with 500 us of PC high reported only the low width);
 * the code on a pair: timing sees arcs, not levels, so the illegal code (1,1) and ERR's value are never checked;
 * charge sharing and coupling, which are in no table.
 

@@ -21,7 +21,7 @@ The demonstrator block, a routed 4-bit dual-rail carry-lookahead slice with its 
 
 ## Using the cells
 
-A pair is written (X_F, X_T): (0,0) is the spacer, (1,0) is 0, (0,1) is 1 and (1,1) is illegal. While PC is low, every cell precharges and its outputs show the spacer. While PC is high, exactly one rail of each output rises once the inputs are valid, and inputs may only rise. The cells have no keeper, so PC may stay high for at most 400 us. Stop the clock with PC low, because a cell held in evaluation draws microamperes once its floating node has drifted (doc/liberty.rst).
+A pair is written (X_F, X_T): (0,0) is the spacer, (1,0) is 0, (0,1) is 1 and (1,1) is illegal. While PC is low, every cell precharges and its outputs show the spacer. While PC is high, exactly one rail of each output rises once the inputs are valid, and inputs may only rise. The cells have no keeper, so a word held with PC high is not kept. With a following stage, a held word was lost long before 400 us at typical devices and 125 C, and within 400 us with device mismatch at both corners (doc/template.rst, Evaluation time). Keep PC high only for the evaluation, and stop or slow the clock with PC low, also because a cell held in evaluation draws microamperes once its floating node has drifted (doc/liberty.rst).
 
 PC is the clock pin in Liberty. It launches the outputs on edge arcs (a rising_edge arc for evaluation and a clear arc for the precharge fall), so OpenSTA checks PC's low pulse against min_pulse_width_low, which covers the fall of an output loaded with 0.3 pF (3.257 ns for dr_and2, 3.364 ns for dr_xor2 and 3.380 ns for dr_ao21 at typ_1p20V_25C). Each data rail must be back at the spacer a setup before PC rises, which is stated as a setup_rising check and is mostly negative. Every pin takes slews up to 2.5074 ns. doc/liberty.rst gives a recipe for timing a block in OpenSTA and says what OpenSTA does not check.
 
@@ -31,7 +31,7 @@ Capture a word by sampling both rails of every pair, DONE and ERR at the end of 
 
 The upset study (benches/seu.py, the bench seu of `signoff run`) strikes every node of dr_and2, dr_xor2, dr_ao21 and dr_chk2 but the supplies and input pins with a double-exponential current, at both corners, on the extracted netlists. Each logic cell drives a following copy of itself and a dr_chk2, and each strike is read at the struck cell, the follower and ERR. Strikes come during evaluation once the word is valid (hold), in the last 1.0 ns of precharge, and after PC rises before late inputs arrive (spacer). The gated rows are the hold-window rows: no strike may turn a valid word into the other one. doc/upsets.rst, which `make upsets-doc` writes from the last signoff run, gives the method, the least critical charge of every node and the misses, and `make test` prints every miss.
 
-In the .ci/run of a clean clone of 8d9f7ce, no hold-window strike gave the other valid word at either corner. The least critical charge was 2.78 fC at typ_1p20V_25C and 2.62 fC at slow_1p08V_125C, both on dr_and2's dyn_t struck toward VSS with the word 0. These strikes still get past the checker:
+In the .ci/run of a clean clone of 8d9f7ce, no hold-window strike gave the other valid word at either corner. The least critical charge was 2.78 fC at typ_1p20V_25C and 2.62 fC at slow_1p08V_125C, both on dr_and2's dyn_t struck toward VSS with the word 0, with the same word in the cycle before. After another word, an inner tree node left discharged lowers the held node, and smaller charges upset dr_xor2 and dr_ao21. These strikes still get past the checker:
 
 | Miss | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
