@@ -355,6 +355,6 @@ Evaluation time
 
 The cells have no keeper, so a word held with PC high is not kept. Keep PC high only for the evaluation, and stop or slow the clock with PC low.
 
-The retention bench (benches/retention.sp) holds one input state of each domino cell alone, with nominal devices, for 400 us with PC high at both corners, and gates the outputs at 10 percent of VDD. dr_and2 and dr_xor2 have A_T high and every other input low, so that each true node shares its charge with the node under A_T. dr_ao21 has A1_T and B1_F high, which leaves two off devices under each of its nodes. In scratch runs over nine input states of dr_ao21 on its extracted netlist (2026-12-20, folders not kept), that state gave the highest output at typ_1p20V_25C (0.108 percent of VDD, against 0.086 percent with A2_T and B1_F) and one within 2 percent of the highest at slow_1p08V_125C (0.0297 against 0.0302 percent). The reviewer's run over all 27 legal words agreed (review case N3). In the ``signoff run`` of .ci/run on a clean clone of this landing, the false node of dr_and2 fell to 0.838 V at typ_1p20V_25C and 0.839 V at slow_1p08V_125C, where the precharge PMOS's own leakage holds it. The highest output was 0.21 percent of VDD (typ) and 0.03 percent (slow) for dr_and2, 0.11 and 0.03 percent for dr_ao21, and below 0.005 percent for dr_xor2. A 0.30 um precharge PMOS does not hold the node (Sizes), so every new domino cell joins this bench.
+The retention bench (benches/retention.sp) holds one input state of each domino cell alone, with nominal devices, for 400 us with PC high at both corners, and gates the outputs at 10 percent of VDD. dr_and2 and dr_xor2 have A_T high and every other input low, so that each true node shares its charge with the node under A_T. dr_ao21 has A1_T and B1_F high, which leaves two off devices under each of its nodes. In scratch runs over nine input states of dr_ao21 on its extracted netlist (2026-12-20, folders not kept), that state gave the highest output at typ_1p20V_25C (0.108 percent of VDD, against 0.086 percent with A2_T and B1_F) and one within 2 percent of the highest at slow_1p08V_125C (0.0297 against 0.0302 percent). The reviewer's run over all 27 legal words agreed (review case N3). In the ``signoff run`` of the .ci/run of a clean clone of 7bab2cd, the false node of dr_and2 fell to 0.838 V at typ_1p20V_25C and 0.839 V at slow_1p08V_125C, where the precharge PMOS's own leakage holds it. The highest output was 0.20 percent of VDD (typ) and 0.03 percent (slow) for dr_and2, 0.11 and 0.03 percent for dr_ao21, and 0.005 and 0.011 percent for dr_xor2. A 0.30 um precharge PMOS does not hold the node (Sizes), so every new domino cell joins this bench.
 
 The bench shows that a lone cell keeps its outputs low, not that a held word survives a data path. It has no following stage, no word held after a different word, no typical devices at 125 C and no device mismatch. A node that no input pulls down floats near 0.8 V, where its output inverter leaves a small voltage on the low rail. That rail is the gate of an NMOS in the next stage whose partner is on, so the next stage's floating node leaks down until its own wrong rail rises. In scratch runs on the extracted cells, each held after a different word with a following copy of the cell and a dr_chk2 as its load, a held word was lost long before 400 us at typical devices, 1.2 V and 125 C, and within 400 us in some seeds of device mismatch at typ_1p20V_25C and slow_1p08V_125C. Those runs are not in the repository.

@@ -32,7 +32,7 @@ Each cycle precharges for 1.6 ns and evaluates for 2.9 ns, with 0.1 ns ramps. Ti
 
 The inputs of the precharge and spacer windows arrive late, 0.8 ns before the capture at +2.8 ns, which leaves the struck cell and its follower their delay at slow_1p08V_125C with some margin, so that a node struck just before or after PC rises has no precharge left to restore it. The study fails if an unstruck cycle of either kind does not read the right word. dr_chk2 is struck in the hold window only, because its false alarms and lost completions are defined on a valid word.
 
-One ngspice transient holds every strike of one cell and word at one charge, a cycle each, after one unstruck cycle like the first, so that each struck cycle follows a whole cycle of the same word. Precharge restores the dynamic nodes and outputs between strikes, but an inner node of a tree is isolated while PC is low, and a strike can leave it at another level for the next cycle.
+One ngspice transient holds every strike of one cell and word at one charge, a cycle each, after one unstruck cycle like the first, so that each struck cycle follows a whole cycle of the same word. Precharge restores the dynamic nodes and outputs between strikes, but an inner node of a tree is isolated while PC is low, and a strike can leave it at another level for the next cycle. The critical charges below hold for the same word in the cycle before. After another word, an inner tree node left discharged lowers the held node, and smaller charges upset dr_xor2 and dr_ao21.
 
 Every reading is taken at the capture, 2 ns after the hold strike. The figures hold for that capture time. A partial rail that the checker reads as 0 keeps pulling the follower, so an evaluation held longer turns smaller charges into illegal codes.
 
@@ -68,7 +68,7 @@ The transients run with the ngspice options method=gear reltol=2e-4 chgtol=1e-15
 
 Not studied: the PC net (the output of dr_pcdrv), the input rails (each is the output node of the stage before it), strikes on two nodes at once, the checker in the precharge and spacer windows, and the second sense of a node that has both diffusions, which pushes it further toward the level it holds.
 
-The figures below come from the .ci/run of a clean clone of 8d9f7ce (signoff run, 2026-12-20).
+The figures below come from the .ci/run of a clean clone of 7bab2cd.
 
 Figures
 -------
@@ -134,11 +134,11 @@ Figures
      - 2187
      - 1473
    * - ngspice_cpu_minutes
-     - 12.54
-     - 8.097
+     - 15.48
+     - 10.57
    * - cpu_minutes
-     - 12.6
-     - 8.15
+     - 15.63
+     - 10.7
 
 Least critical charge of each node
 ----------------------------------
